@@ -1,0 +1,76 @@
+.subckt cobring_buffer vdd vss en ina inb lo_p lo_n
+
+* ENABLE
+xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, drives two gates
+xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, drives two gates
+
+* REPLICA BIAS
+* While disabled the bias is pulled to vss. The first-stage outputs then sit high, and the
+* coupled swing of a ring node cannot reach the trip point.
+xnrep bias bias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the first stage
+xprep bias bias head vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ copy of the first stage
+xphead head enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its drop moves the trip point by a few mV only
+xnoff bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds a quiet node
+
+* COUPLING AND BIAS RESISTORS
+xcca ina ga sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, about three times the gate, keeps 0.75 of the swing
+xccb inb gb sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, about three times the gate, keeps 0.75 of the swing
+xrba bias ga vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, corner near 35 MHz, settles in about 10 ns
+xrbb bias gb vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, corner near 35 MHz, settles in about 10 ns
+
+* FIRST STAGES
+xn1a xa ga vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ largest gate that keeps the ring node under 10 fF
+xp1a xa ga vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ p/n of 3 balances rise and fall
+xn1b xb gb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ largest gate that keeps the ring node under 10 fF
+xp1b xb gb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ p/n of 3 balances rise and fall
+
+* CROSS-COUPLING
+* Footers open the latch while disabled, because both first-stage outputs are then high
+* and the latch would otherwise fight the first stages.
+xnxa xb xa fxa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a third of the first stage
+xfxa fxa en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the latch device it feeds
+xpxa xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a third of the first stage
+xnxb xa xb fxb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a third of the first stage
+xfxb fxb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the latch device it feeds
+xpxb xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a third of the first stage
+
+* SECOND STAGES
+xn2a ya xa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, to keep the first stage fast
+xp2a ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ p/n of 3
+xn2b yb xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, to keep the first stage fast
+xp2b yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ p/n of 3
+
+* THIRD STAGES
+xn3a za ya vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ taper of 2.5
+xp3a za ya vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ p/n of 3
+xn3b zb yb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ taper of 2.5
+xp3b zb yb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ p/n of 3
+
+* OUTPUT CROSS-COUPLING
+* A second weak latch pulls the two sides together again after the small second stages,
+* and it also holds the duty closer to 50% over the corners.
+xnza zb za fza vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 of the third stage
+xfza fza en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the latch device it feeds
+xpza zb za vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.4 of the third stage
+xnzb za zb fzb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 of the third stage
+xfzb fzb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the latch device it feeds
+xpzb za zb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.4 of the third stage
+
+* OUTPUT STAGES
+xn4a lo_p za vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 45 fF of mixer gates at a fanout of 2
+xp4a lo_p za vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ p/n of 2.6 centres the duty at tt
+xn4b lo_n zb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 45 fF of mixer gates at a fanout of 2
+xp4b lo_n zb vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ p/n of 2.6 centres the duty at tt
+
+* WIRE ESTIMATES
+cwga ga vss 1f
+cwgb gb vss 1f
+cwxa xa vss 1f
+cwxb xb vss 1f
+cwya ya vss 1f
+cwyb yb vss 1f
+cwza za vss 2f
+cwzb zb vss 2f
+cwop lo_p vss 5f $ route to the mixer
+cwon lo_n vss 5f $ route to the mixer
+.ends cobring_buffer

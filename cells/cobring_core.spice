@@ -1,0 +1,39 @@
+* ring core: three delay cells, a bank on each of the six nodes, vc divider and start-up hold
+.subckt cobring_core vrail vss vc band3 band2 band1 band0 run a3 b3
+
+* RING
+x1 a3 b3 a1 b1 vcg vrail vss cobring_delay
+x2 a1 b1 a2 b2 vcg vrail vss cobring_delay
+x3 a2 b2 a3 b3 vcg vrail vss cobring_delay
+
+* COARSE BANK
+xba1 a1 vcg vrail vss band3 band2 band1 band0 cobring_bank
+xbb1 b1 vcg vrail vss band3 band2 band1 band0 cobring_bank
+xba2 a2 vcg vrail vss band3 band2 band1 band0 cobring_bank
+xbb2 b2 vcg vrail vss band3 band2 band1 band0 cobring_bank
+xba3 a3 vcg vrail vss band3 band2 band1 band0 cobring_bank
+xbb3 b3 vcg vrail vss band3 band2 band1 band0 cobring_bank
+
+* VC DIVIDER
+* A divider of 0.75 puts the 0.1 to 1.2 V control range across the tuning switches' live window.
+xrd1 vc vcg vss sky130_fd_pr__res_high_po w=0.35 l=26   ; 25 kOhm over 75 kOhm, 100 kOhm seen at vc
+xrd2 vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=78
+xcd vcg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 0.5 pF takes the ring's kick through the switch gates
+
+* START-UP HOLD
+* a1 low and b1 high while run is low, so the two sides leave the hold in antiphase.
+xhi runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhp runb run vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xha a1 runb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; only breaks the symmetry, so its junction load stays small
+xhb b1 run vrail vrail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xda b1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; dummies give a1 and b1 equal junction loads
+xdb a1 vrail vrail vrail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIRE ESTIMATES
+cwa1 a1 vss 4f
+cwb1 b1 vss 4f
+cwa2 a2 vss 4f
+cwb2 b2 vss 4f
+cwa3 a3 vss 6f
+cwb3 b3 vss 6f
+.ends cobring_core

@@ -1,0 +1,19 @@
+* nfet_01v8_lvt inverters: the regular device leaves the bare ring under 3 GHz at ss_cold on a 1.35 V rail
+.subckt cobring_delay ina inb outa outb vcg vrail vss
+
+* INVERTERS
+xna outa ina vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 ad=3.92 as=3.92 pd=27.58 ps=27.58   ; sets edge rate for 2.44 GHz at about 1.2 mA a cell
+xnb outb inb vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 ad=3.92 as=3.92 pd=27.58 ps=27.58
+xpa outa ina vrail vrail sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; p/n 2.7 was fastest in the ratio sweep
+xpb outb inb vrail vrail sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+
+* CROSS-COUPLED PAIR
+xxa outa outb vrail vrail sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; a quarter of the inverter NMOS, so no stage latches at ss_hot
+xxb outb outa vrail vrail sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* FINE TUNING
+xta outa vcg ta vrail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; lvt keeps the switch live over the vcg window; W sets how far the plate follows the node at 2.44 GHz
+xtb outb vcg tb vrail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xca ta vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF; a larger plate lags the node and tunes less
+xcb tb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends cobring_delay
