@@ -2,13 +2,13 @@
 
 * BIT 0
 xc0 node p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2   ; 2 um unit keeps the edge term small; 15 units span the ff to ss spread
-xs0 p0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; 2 kOhm with 8 fF is 16 ps; wider switches cost code 0 its speed at ss_cold through their off-state junctions
+xs0 p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; lvt, because its gate sees only vrail; wider switches cost code 0 its speed at ss_cold through their off-state junctions
 xh0 p0 band0 vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; holds the open plate high so the switch junction never forward-biases
 
 * BIT 1
 xc1a node p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1b node p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs1 p1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1 p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh1 p1 band1 vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BIT 2
@@ -16,7 +16,7 @@ xc2a node p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2b node p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2c node p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2d node p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs2 p2 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2 p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh2 p2 band2 vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BIT 3
@@ -33,6 +33,6 @@ xf3a node vcg f3a vrail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73
 xcf3a f3a p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xf3b node vcg f3b vrail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xcf3b f3b p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs3 p3 band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3 p3 band3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xh3 p3 band3 vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cobring_bank

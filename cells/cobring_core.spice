@@ -7,12 +7,31 @@ x2 a1 b1 a2 b2 vcg vrail vss cobring_delay
 x3 a2 b2 a3 b3 vcg vrail vss cobring_delay
 
 * COARSE BANK
-xba1 a1 vcg vrail vss band3 band2 band1 band0 cobring_bank
-xbb1 b1 vcg vrail vss band3 band2 band1 band0 cobring_bank
-xba2 a2 vcg vrail vss band3 band2 band1 band0 cobring_bank
-xbb2 b2 vcg vrail vss band3 band2 band1 band0 cobring_bank
-xba3 a3 vcg vrail vss band3 band2 band1 band0 cobring_bank
-xbb3 b3 vcg vrail vss band3 band2 band1 band0 cobring_bank
+xba1 a1 vcg vrail vss level3 level2 level1 level0 cobring_bank
+xbb1 b1 vcg vrail vss level3 level2 level1 level0 cobring_bank
+xba2 a2 vcg vrail vss level3 level2 level1 level0 cobring_bank
+xbb2 b2 vcg vrail vss level3 level2 level1 level0 cobring_bank
+xba3 a3 vcg vrail vss level3 level2 level1 level0 cobring_bank
+xbb3 b3 vcg vrail vss level3 level2 level1 level0 cobring_bank
+
+* BAND LEVELS
+* The bank switches take their gate drive from vrail, because a gate that follows vdd moves the switch resistance and pulls the frequency with the supply.
+xi3n bar3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3p bar3 band3 vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42   ; a vdd-level high keeps it off
+xo3n level3 bar3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; holds the switch gates against the ring's kick
+xo3p level3 bar3 vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2n bar2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p bar2 band2 vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xo2n level2 bar2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo2p level2 bar2 vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1n bar1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p bar1 band1 vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xo1n level1 bar1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo1p level1 bar1 vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi0n bar0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0p bar0 band0 vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xo0n level0 bar0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo0p level0 bar0 vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VC DIVIDER
 * A divider of 0.75 puts the 0.1 to 1.2 V control range across the tuning switches' live window.

@@ -1,0 +1,17 @@
+# Design failures
+
+Each note gives what failed, the cause and the fix. All runs are schematic simulations in ngspice through `signoff sim`.
+
+## Ring and bank
+
+- **Regular-Vt ring too slow.** A bare ring of nfet_01v8 / pfet_01v8 inverters on 1.35 V ran at about 2.57 GHz at ss_cold, too slow to carry a bank and still reach 2.48 GHz at code 0. The NMOS is the slow device at the cold corner. We moved the inverter NMOS to nfet_01v8_lvt and settled on a p/n width ratio of 2.7, the fastest in a ratio sweep.
+- **Fine tuning nearly dead.** With a W = 6 um tuning switch the frequency moved only 6% over the whole control range. The MIM plate lagged the node through the switch resistance, so the switched capacitor was mostly invisible at 2.44 GHz. We widened the switch to 16 um and used a 5 x 5 um MIM.
+- **Control window half used.** A divider of one half put vcg above the switch's live window only for vc above about 1 V. A ratio of 0.75 spreads the live window over 0.1 to 1.2 V of vc.
+- **Code 0 too slow at ss_cold.** The off-state junctions of the bank switches and the fine segments on bit 2 loaded every node at every code, and code 0 with vc at 1.2 V reached only 2422 MHz at ss_cold. We halved the switch widths and kept fine segments on bit 3 only, which raised that point to 2563 MHz.
+- **Start-up hold loaded the ring.** Hold devices of 8 and 16 um on a1 and b1 slowed the ring and made the two sides unequal. They were cut to 2 and 4 um, with matched dummies on the other node.
+- **Frequency pushed by the band levels.** With the bank switch gates driven straight from the vdd-level band pins, the LO at tt moved 112 MHz/V with the supply (2451 MHz at 1.75 V, 2440 MHz at 1.85 V, 60 ns runs with the rail settled). The switch resistance in series with each unit followed the gate drive. Driving the gates at 1.35 V cut this to about 29 MHz/V, most of which was the rail's own line regulation. The core now buffers each band bit with inverters on vrail, and the switches are nfet_01v8_lvt so that 1.35 V of gate drive still gives a low resistance.
+
+## Benches
+
+- **Pushing read from unsettled runs.** The first channel search measured pushing from runs of about 6 ns after `.ic`. The regulator had not settled, and the figure read 866 MHz/V at tt. A 60 ns run gave the settled value.
+- **`meas` with a threshold parameter.** The supply parameter `vdd` is not a vector inside `.control`, so thresholds are taken from `@vsup[dc]` and passed to `meas` with `$&`.
