@@ -14,8 +14,8 @@ xcore vrail 0 vc band3 band2 band1 band0 run a3 b3 cobring_core
 * buffer input estimate
 cla a3 0 5f
 clb b3 0 5f
-.ic v(xcore.a1)=0 v(xcore.b1)=1.35 v(xcore.a2)=1.35 v(xcore.b2)=0 v(a3)=0.2 v(b3)=1.1 v(vc)={vcv} v(xcore.vcg)={vcv*0.75}
-.tran 1p 10n
+.ic v(xcore.a1)=0 v(xcore.b1)=1.35 v(xcore.a2)=1.35 v(xcore.b2)=0 v(a3)=0.2 v(b3)=1.1 v(vc)={vcv} v(xcore.vcg)={vcv*0.6}
+.tran 1p 14n
 .save v(a3)
 .control
 let code = 0

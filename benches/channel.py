@@ -14,7 +14,7 @@ TARGET_MHZ = 2440.0
 CHANNEL_LOW_MHZ = 2400.0
 CHANNEL_HIGH_MHZ = 2480.0
 VC_MIN = 0.1
-VC_MID = 0.65
+VC_SEARCH = 0.35  # the tuning curves flatten above about 0.7 V, so this sits near mid-band in frequency
 VC_MAX = 1.2
 VC_STEP = 0.025  # half of the Kvco difference
 SUPPLY_MIN = 1.62
@@ -25,6 +25,9 @@ CODE_MAX = 2 ** CODE_BITS - 1
 VC_TOLERANCE_MHZ = 2.0
 VC_RUNS = 4
 RAIL_V = 1.35
+
+# pass-device Vsg with the ring running at 2440 MHz (nominal, hot, cold), by the corner's supply
+RUNNING_VSG = {"ss": (0.78, 0.729, 0.828), "tt": (0.685, 0.685, 0.685), "ff": (0.61, 0.5615, 0.668)}
 RUN_TIMEOUT_S = 900
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -185,6 +188,12 @@ def cover_margin(coverage):
     return best, code_margin(*coverage[best])
 
 
+def running_vsg(corner_vdd):
+    process = "ss" if corner_vdd < 1.7 else "ff" if corner_vdd > 1.9 else "tt"
+    nominal, hot, cold = RUNNING_VSG[process]
+    return {"vsg_nominal": nominal, "vsg_hot": hot, "vsg_cold": cold}
+
+
 def swing_pct(swing_p_v, swing_n_v, vdd):
     return 100 * min(swing_p_v, swing_n_v) / vdd
 
@@ -195,12 +204,12 @@ def band_search(measure, vdd, target_mhz=TARGET_MHZ):
     code = 0
     for bit in reversed(range(CODE_BITS)):
         trial = code | (1 << bit)
-        code = search_step(code, bit, measure(trial, VC_MID, vdd).freq_mhz, target_mhz)
+        code = search_step(code, bit, measure(trial, VC_SEARCH, vdd).freq_mhz, target_mhz)
 
     # a plain search can stop one band short of the channel
     if code < CODE_MAX:
-        code = nearer_code(code, measure(code, VC_MID, vdd).freq_mhz,
-                           code + 1, measure(code + 1, VC_MID, vdd).freq_mhz, target_mhz)
+        code = nearer_code(code, measure(code, VC_SEARCH, vdd).freq_mhz,
+                           code + 1, measure(code + 1, VC_SEARCH, vdd).freq_mhz, target_mhz)
     return code
 
 
@@ -210,13 +219,11 @@ def reaches(coverage, code, target_mhz=TARGET_MHZ):
 
 
 def tuning_code(coverage, code, target_mhz=TARGET_MHZ):
-    if reaches(coverage, code, target_mhz):
-        return code
-    faster = target_mhz > max(coverage[code])
-    for neighbour in (code - 1, code + 1) if faster else (code + 1, code - 1):
-        if neighbour in coverage and reaches(coverage, neighbour, target_mhz):
-            return neighbour
-    raise ChannelError(f"no code near {code} reaches {target_mhz:g} MHz between {VC_MIN} and {VC_MAX} V")
+    """Of the codes that reach the target, the one whose range best covers the channel."""
+    reachable = [candidate for candidate in sorted(coverage) if reaches(coverage, candidate, target_mhz)]
+    if not reachable:
+        raise ChannelError(f"no code near {code} reaches {target_mhz:g} MHz between {VC_MIN} and {VC_MAX} V")
+    return max(reachable, key=lambda candidate: code_margin(*coverage[candidate]))
 
 
 def solve_vc(measure, code, vdd, known, target_mhz=TARGET_MHZ):
@@ -281,9 +288,14 @@ class Memo:
                 if code_run == code and vdd_run == round(vdd, 4)}
 
 
-def tune(simulate, vdd, target_mhz=TARGET_MHZ):
-    """The channel figures at one corner; simulate(code, vc, vdd) returns a Measurement."""
+def tune(simulate, vdd, target_mhz=TARGET_MHZ, settled=None):
+    """The channel figures at one corner; simulate(code, vc, vdd) returns a Measurement.
+
+    Pushing compares two supplies, so its runs go through `settled`, which must let the
+    regulator reach its running point first. It defaults to `simulate`.
+    """
     measure = Memo(simulate)
+    measure_settled = Memo(settled or simulate)
     searched = band_search(measure, vdd, target_mhz)
 
     # coverage of the searched code and its neighbours
@@ -303,7 +315,8 @@ def tune(simulate, vdd, target_mhz=TARGET_MHZ):
     # gain, pushing and swing at the channel
     gain = kvco(measure(code, vc - VC_STEP, vdd).freq_mhz, measure(code, vc + VC_STEP, vdd).freq_mhz)
     vdd_low, vdd_high = push_supplies(vdd)
-    push = pushing(measure(code, vc, vdd_low).freq_mhz, measure(code, vc, vdd_high).freq_mhz, vdd_low, vdd_high)
+    push = pushing(measure_settled(code, vc, vdd_low).freq_mhz, measure_settled(code, vc, vdd_high).freq_mhz,
+                   vdd_low, vdd_high)
 
     return Result(
         code=code,
@@ -355,14 +368,27 @@ xload_n1 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 xload_n2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RUNNING STATE
-* the sides start in antiphase
-.ic v(xdut.vrail)={rail} v(vc)={vc}
+* the sides start in antiphase, and the pass gate at its running Vsg for the corner
+.param vsg_ic=0.685
+btemp celsius 0 v = temper
+.ic v(xdut.xldo.gate)={{supply - vsg_ic}} v(xdut.vrail)={rail} v(xdut.xldo.fb)=0.9 v(xdut.run)={{supply}}
 + v(xdut.xcore.a1)=0 v(xdut.xcore.b1)={rail} v(xdut.xcore.a2)={rail} v(xdut.xcore.b2)=0
 + v(xdut.a3)=0.2 v(xdut.b3)=1.1
 
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}
-.save v(lo_p) v(lo_n)
+.save v(celsius) v(lo_p) v(lo_n)
 .control
+op
+let celsius = v(celsius)
+let vsg = {vsg_nominal}
+if celsius > 30
+  let vsg = {vsg_hot}
+end
+if celsius < -10
+  let vsg = {vsg_cold}
+end
+alterparam vsg_ic=$&vsg
+reset
 set wr_singlescale
 set wr_vecnames
 run
@@ -373,13 +399,16 @@ wrdata {data} v(lo_p) v(lo_n)
 
 
 class Simulator:
-    def __init__(self, directory, header, netlist, cells, ngspice, settle, periods, steps, log):
+    def __init__(self, directory, header, netlist, cells, ngspice, corner_vdd, settle, push_settle, periods, steps,
+                 log):
         self.directory = directory
         self.header = header
         self.netlist = netlist
         self.cells = cells
         self.ngspice = ngspice
+        self.corner_vdd = corner_vdd
         self.settle = settle
+        self.push_settle = push_settle
         self.periods = periods
         self.steps = steps
         self.log = log
@@ -388,7 +417,7 @@ class Simulator:
         self.last_freq_mhz = TARGET_MHZ
         (directory / ".spiceinit").write_text(SPICEINIT)
 
-    def deck(self, number, code, vc, vdd, period):
+    def deck(self, number, code, vc, vdd, period, settle):
         bands = "\n".join(
             f"vband{bit}_source band{bit}_source 0 {{supply*{(code >> bit) & 1}}}\n"
             f"rband{bit} band{bit}_source band{bit} 100"
@@ -396,15 +425,16 @@ class Simulator:
         return DECK.format(
             number=number, code=code, vc=vc, vdd=vdd, header=self.header, netlist=self.netlist,
             cells=self.cells, bands=bands, rail=RAIL_V, step=period / self.steps,
-            stop=(self.settle + self.periods + 2) * period, data=f"channel_{number:02d}.txt")
+            stop=(settle + self.periods + 2) * period, data=f"channel_{number:02d}.txt",
+            **running_vsg(self.corner_vdd))
 
-    def run_once(self, code, vc, vdd, period):
+    def run_once(self, code, vc, vdd, period, settle):
         self.runs += 1
         number = self.runs
         deck = self.directory / f"channel_{number:02d}.sp"
         log = self.directory / f"channel_{number:02d}.log"
         data = self.directory / f"channel_{number:02d}.txt"
-        deck.write_text(self.deck(number, code, vc, vdd, period))
+        deck.write_text(self.deck(number, code, vc, vdd, period, settle))
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
@@ -424,13 +454,18 @@ class Simulator:
             raise ChannelError(f"run {number}: no waveform file")
         return number, data.read_text(errors="replace"), cpu
 
-    def __call__(self, code, vc, vdd):
+    def settled(self, code, vc, vdd):
+        return self(code, vc, vdd, settle=self.push_settle)
+
+    def __call__(self, code, vc, vdd, settle=None):
+        settle = settle or self.settle
+
         # size the run from the last frequency seen, and once more from this run's own if it fell short
         period = 1.2e-6 / self.last_freq_mhz
         for attempt in range(2):
-            number, text, cpu = self.run_once(code, vc, vdd, period)
+            number, text, cpu = self.run_once(code, vc, vdd, period, settle)
             try:
-                result = measure_waveform(text, vdd, self.settle * period, self.periods)
+                result = measure_waveform(text, vdd, settle * period, self.periods)
                 break
             except ChannelError as error:
                 waves = parse_wrdata(text, ["v(lo_p)", "v(lo_n)"])
@@ -440,7 +475,7 @@ class Simulator:
                     raise ChannelError(f"run {number}: {error}") from None
                 period = 1.1 * (crossings[-1] - crossings[1]) / (len(crossings) - 2)
         self.last_freq_mhz = result.freq_mhz
-        self.log(f"run {number:2d} code {code:2d} vc {vc:.4f} vdd {vdd:.3f} "
+        self.log(f"run {number:2d} code {code:2d} vc {vc:.4f} vdd {vdd:.3f} settle {settle:3d} "
                  f"f {result.freq_mhz:9.2f} MHz swing {result.swing_p_v:.3f} {result.swing_n_v:.3f} V "
                  f"cpu {cpu:6.1f} s")
         return result
@@ -474,7 +509,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Band code, control voltage, gain, pushing and coverage at 2440 MHz.")
     parser.add_argument("--cells", default="cells", help="folder with cobring_core.spice and cobring_lo.spice")
     parser.add_argument("--ngspice", default="ngspice")
-    parser.add_argument("--settle-periods", type=int, default=8)
+    parser.add_argument("--settle-periods", type=int, default=60,
+                        help="periods before a run measures, for vcg and the buffer bias to settle")
+    parser.add_argument("--push-settle-periods", type=int, default=100,
+                        help="periods before the pushing runs measure, so that the regulator has settled")
     parser.add_argument("--measure-periods", type=int, default=10)
     parser.add_argument("--steps-per-period", type=int, default=100)
     options = parser.parse_args(argv)
@@ -501,11 +539,11 @@ def main(argv=None):
             log_file.flush()
 
         log(f"corner {corner} vdd {vdd} target {TARGET_MHZ} MHz cells {cells}")
-        simulator = Simulator(directory, header, netlist, cells, options.ngspice, options.settle_periods,
-                              options.measure_periods, options.steps_per_period, log)
+        simulator = Simulator(directory, header, netlist, cells, options.ngspice, vdd, options.settle_periods,
+                              options.push_settle_periods, options.measure_periods, options.steps_per_period, log)
         failure = None
         try:
-            lines = figures(tune(simulator, vdd))
+            lines = figures(tune(simulator, vdd, settled=simulator.settled))
         except OutOfReach as error:
             # print the coverage figures, and still fail because the channel figures are missing
             lines = coverage_figures(error.coverage)

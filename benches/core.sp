@@ -13,7 +13,7 @@ vrun run 0 {vdd}
 xcore vrail 0 vc band3 band2 band1 band0 run a3 b3 cobring_core
 cla a3 0 5f
 clb b3 0 5f
-.ic v(xcore.a1)=0 v(xcore.b1)=1.35 v(xcore.a2)=1.35 v(xcore.b2)=0 v(a3)=0.2 v(b3)=1.1 v(vc)={vcv} v(xcore.vcg)={vcv*0.75}
+.ic v(xcore.a1)=0 v(xcore.b1)=1.35 v(xcore.a2)=1.35 v(xcore.b2)=0 v(a3)=0.2 v(b3)=1.1 v(vc)={vcv} v(xcore.vcg)={vcv*0.6}
 .tran 1p 7n
 .save v(a3) v(b3) i(vr)
 .control

@@ -1,11 +1,11 @@
 lo: whole LO at the band plan's code and control voltage for the corner
 * BAND PLAN POINTS
 * code and vc that put the schematic LO near 2440 MHz at each corner (band plan)
-.param code_tt=6 vc_tt=0.45
+.param code_tt=6 vc_tt=0.43
 .param code_ss_hot=3 vc_ss_hot=0.45
-.param code_ss_cold=0 vc_ss_cold=0.30
-.param code_ff_hot=14 vc_ff_hot=0.40
-.param code_ff_cold=12 vc_ff_cold=0.40
+.param code_ss_cold=0 vc_ss_cold=0.33
+.param code_ff_hot=15 vc_ff_hot=0.34
+.param code_ff_cold=12 vc_ff_cold=0.34
 
 * FIXTURES
 vsup vsupply 0 {vdd}
@@ -41,19 +41,43 @@ xmn1 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 xmn2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RUNNING STATE
-.ic v(xdut.vrail)=1.35 v(xdut.xldo.fb)=0.9 v(xdut.run)={vdd} v(vc)={vc_tt}
+* The pass gate starts at its running Vsg for the corner. An operating point with the ring's
+* nodes held draws a different current, and the rail would otherwise take 50 ns to recover.
+.param vsg_ic=0.685
+btemp celsius 0 v = temper
+.ic v(xdut.xldo.gate)={vdd - vsg_ic} v(xdut.vrail)=1.35 v(xdut.xldo.fb)=0.9 v(xdut.run)={vdd}
 + v(xdut.xcore.a1)=0 v(xdut.xcore.b1)=1.35 v(xdut.xcore.a2)=1.35 v(xdut.xcore.b2)=0 v(xdut.a3)=0.2 v(xdut.b3)=1.1
 
-.tran 1p 9n
-.save v(lo_p) v(lo_n) i(vsup) v(xdut.vrail) v(xdut.a3) v(xdut.b3)
+.tran 1p 40n
+.save v(celsius) v(lo_p) v(lo_n) i(vsup) v(xdut.vrail) v(xdut.a3) v(xdut.b3)
 
 .control
+
+* PASS GATE FOR THE CORNER
+op
+let supply = @vsup[dc]
+let celsius = v(celsius)
+let vsg = 0.685
+if supply < 1.7
+  let vsg = 0.828
+  if celsius > 30
+    let vsg = 0.729
+  end
+end
+if supply > 1.9
+  let vsg = 0.668
+  if celsius > 30
+    let vsg = 0.5615
+  end
+end
+alterparam vsg_ic=$&vsg
+reset
 run
 let th = @vsup[dc] / 2
 
-* frequency from lo_p rising edges 12 to 20
-meas tran tr0 when v(lo_p)=$&th rise=12
-meas tran tr8 when v(lo_p)=$&th rise=20
+* frequency from lo_p rising edges 60 to 68, once vcg and the buffer bias have settled
+meas tran tr0 when v(lo_p)=$&th rise=60 > /dev/null
+meas tran tr8 when v(lo_p)=$&th rise=68 > /dev/null
 let period = (tr8 - tr0) / 8
 let freq_mhz = 1e-6 / period
 print freq_mhz
@@ -64,11 +88,11 @@ let hp = 0
 let hn = 0
 let sk = 0
 while k < 8
-  let ed = 12 + k
-  meas tran rp when v(lo_p)=$&th rise=$&ed
-  meas tran fp when v(lo_p)=$&th fall=1 td=$&rp
-  meas tran rn when v(lo_n)=$&th rise=1 td=$&rp
-  meas tran fn when v(lo_n)=$&th fall=1 td=$&rn
+  let ed = 60 + k
+  meas tran rp when v(lo_p)=$&th rise=$&ed > /dev/null
+  meas tran fp when v(lo_p)=$&th fall=1 td=$&rp > /dev/null
+  meas tran rn when v(lo_n)=$&th rise=1 td=$&rp > /dev/null
+  meas tran fn when v(lo_n)=$&th fall=1 td=$&rn > /dev/null
   let hp = hp + (fp - rp)
   let hn = hn + (fn - rn)
   let sk = sk + ((rn + fn) - (rp + fp)) / 2 - period / 2
@@ -77,11 +101,11 @@ end
 let duty_p_pct = 100 * hp / 8 / period
 let duty_n_pct = 100 * hn / 8 / period
 let skew_deg = 360 * sk / 8 / period
-meas tran isup avg i(vsup) from=$&tr0 to=$&tr8
+meas tran isup avg i(vsup) from=$&tr0 to=$&tr8 > /dev/null
 let idd_ma = -1000 * isup
-meas tran railavg avg v(xdut.vrail) from=$&tr0 to=$&tr8
-meas tran a3max max v(xdut.a3) from=$&tr0 to=$&tr8
-meas tran a3min min v(xdut.a3) from=$&tr0 to=$&tr8
+meas tran railavg avg v(xdut.vrail) from=$&tr0 to=$&tr8 > /dev/null
+meas tran a3max max v(xdut.a3) from=$&tr0 to=$&tr8 > /dev/null
+meas tran a3min min v(xdut.a3) from=$&tr0 to=$&tr8 > /dev/null
 
 * duty and skew only count inside the channel
 if freq_mhz < 2400 | freq_mhz > 2480

@@ -34,9 +34,10 @@ xo0n level0 bar0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xo0p level0 bar0 vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VC DIVIDER
-* A divider of 0.75 puts the 0.1 to 1.2 V control range across the tuning switches' live window.
-xrd1 vc vcg vss sky130_fd_pr__res_high_po w=0.35 l=26   ; 25 kOhm over 75 kOhm, 100 kOhm seen at vc
-xrd2 vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=78
+* A divider of 0.6 spreads the tuning switches' live window (vcg from 0 to about 0.7 V) over the
+* 0.1 to 1.2 V control range. At 0.75 the curves were flat above 0.7 V and Kvco reached 680 MHz/V.
+xrd1 vc vcg vss sky130_fd_pr__res_high_po w=0.35 l=41.6   ; 40 kOhm over 60 kOhm, 100 kOhm seen at vc
+xrd2 vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=62.4
 xcd vcg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 0.5 pF takes the ring's kick through the switch gates
 
 * START-UP HOLD

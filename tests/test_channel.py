@@ -38,7 +38,7 @@ def linear_table(base=3000.0, step=60.0, gain=400.0, push=20.0, swing_p=1.0, swi
 
     def simulate(code, vc, vdd):
         runs.append((code, vc, vdd))
-        freq = base - step * code + gain * (vc - channel.VC_MID) + push * (vdd - 1.8)
+        freq = base - step * code + gain * (vc - channel.VC_SEARCH) + push * (vdd - 1.8)
         return Measurement(freq, swing_p * vdd, swing_n * vdd)
 
     simulate.runs = runs
@@ -181,21 +181,23 @@ def test_cover_margin_negative_when_none_covers():
 # TUNING SEQUENCE
 
 def test_tune_linear_table():
-    # 3000 - 60 code + 400 (vc - 0.65) + 20 (vdd - 1.8) MHz: code 9 gives 2460 at mid-window, 2440 at 0.6 V
+    # 3000 - 60 code + 400 (vc - 0.35) + 20 (vdd - 1.8) MHz: the search ends at code 9 (2460 MHz),
+    # and code 10 covers the channel best, reaching 2440 MHz at 0.45 V
     simulate = linear_table(swing_p=0.97, swing_n=0.93)
+    assert channel.band_search(channel.Memo(linear_table()), 1.8) == 9
     result = channel.tune(simulate, 1.8)
-    assert result.code == 9
-    assert result.vc_v == pytest.approx(0.6, abs=1e-4)
+    assert result.code == 10
+    assert result.vc_v == pytest.approx(0.45, abs=1e-4)
     assert result.freq_mhz == pytest.approx(2440.0, abs=channel.VC_TOLERANCE_MHZ)
     assert result.kvco_mhz_per_v == pytest.approx(400.0)
     assert result.pushing_mhz_per_v == pytest.approx(20.0)
     assert result.swing_pct == pytest.approx(93.0)
 
-    # code 8: 2300..2740, code 9: 2240..2680, code 10: 2180..2620
+    # code 8: 2420..2860, code 9: 2360..2800, code 10: 2300..2740
     assert result.coverage == {
-        8: pytest.approx((2300.0, 2740.0)), 9: pytest.approx((2240.0, 2680.0)), 10: pytest.approx((2180.0, 2620.0))}
-    assert result.cover_code == 9
-    assert result.cover_margin_mhz == pytest.approx(160.0)
+        8: pytest.approx((2420.0, 2860.0)), 9: pytest.approx((2360.0, 2800.0)), 10: pytest.approx((2300.0, 2740.0))}
+    assert result.cover_code == 10
+    assert result.cover_margin_mhz == pytest.approx(100.0)
     assert 12 <= len(simulate.runs) <= 17
     assert len(set(simulate.runs)) == len(simulate.runs)
 
@@ -207,13 +209,22 @@ def test_tune_pushing_at_low_supply():
     assert {vdd for _, _, vdd in simulate.runs} == {1.62, 1.67}
 
 
+def test_pushing_comes_from_settled_runs():
+    quick = linear_table(push=80.0)
+    settled = linear_table(push=-12.0)
+    result = channel.tune(quick, 1.8, settled=settled)
+    assert result.pushing_mhz_per_v == pytest.approx(12.0)
+    assert {vdd for _, _, vdd in settled.runs} == {1.75, 1.85}
+    assert all(vdd == 1.8 for _, _, vdd in quick.runs)
+
+
 def test_search_keeps_nearer_neighbour():
-    # code 1 gives 2650 and code 2 gives 2430 at mid-window, so the bit search stops at 1
+    # code 1 gives 2650 and code 2 gives 2430 at the search voltage, so the bit search stops at 1
     simulate = linear_table(base=2870.0, step=220.0, gain=300.0)
     assert channel.band_search(channel.Memo(simulate), 1.8) == 2
     result = channel.tune(linear_table(base=2870.0, step=220.0, gain=300.0), 1.8)
     assert result.code == 2
-    assert result.vc_v == pytest.approx(0.65 + 10 / 300, abs=1e-4)
+    assert result.vc_v == pytest.approx(channel.VC_SEARCH + 10 / 300, abs=1e-4)
     assert result.kvco_mhz_per_v == pytest.approx(300.0)
 
 
@@ -224,17 +235,31 @@ def test_search_keeps_lower_code_when_nearer():
 
 
 def test_unreachable_code_moves_to_neighbour():
-    # code 6 is nearest at mid-window but its tuning saturates at 2436 MHz, so code 5 must tune
+    # code 6 is nearest at the search voltage but its tuning saturates at 2436 MHz. Codes 5 and 7
+    # both reach the target, and code 7 (2285 to 2725 MHz) covers the channel better than code 5.
     def simulate(code, vc, vdd):
-        freq = 2700.0 - 45.0 * code + 400.0 * (vc - channel.VC_MID)
+        freq = 2700.0 - 45.0 * code + 400.0 * (vc - channel.VC_SEARCH)
         if code == 6:
             freq = min(freq, 2436.0)
         return Measurement(freq, vdd, vdd)
 
     result = channel.tune(simulate, 1.8)
-    assert result.code == 5
+    assert result.code == 7
     assert result.freq_mhz == pytest.approx(2440.0, abs=channel.VC_TOLERANCE_MHZ)
-    assert result.vc_v == pytest.approx(0.65 - 35 / 400, abs=1e-3)
+    assert result.vc_v == pytest.approx(channel.VC_SEARCH + 55 / 400, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [((2300.0, 2700.0), (2380.0, 2560.0)), ((2380.0, 2560.0), (2300.0, 2700.0))])
+def test_tuning_code_takes_best_margin_in_both_orders(first, second):
+    coverage = {4: first, 5: second}
+    best = 4 if first == (2300.0, 2700.0) else 5
+    assert channel.tuning_code(coverage, 4) == best
+    assert channel.tuning_code(coverage, 5) == best
+
+
+def test_tuning_code_skips_code_that_misses_target():
+    # code 3 has the larger margin on paper but stops below 2440 MHz
+    assert channel.tuning_code({3: (2100.0, 2430.0), 4: (2390.0, 2470.0)}, 3) == 4
 
 
 def steep(vc):
@@ -254,7 +279,7 @@ def test_solve_vc_on_curved_tuning(curve, answer):
         return Measurement(curve(vc), vdd, vdd)
 
     measure = channel.Memo(simulate)
-    known = {vc: measure(0, vc, 1.8).freq_mhz for vc in (channel.VC_MIN, channel.VC_MID, channel.VC_MAX)}
+    known = {vc: measure(0, vc, 1.8).freq_mhz for vc in (channel.VC_MIN, 0.65, channel.VC_MAX)}
     vc = channel.solve_vc(measure, 0, 1.8, known)
     assert abs(measure(0, vc, 1.8).freq_mhz - 2440.0) <= channel.VC_TOLERANCE_MHZ
     assert vc == pytest.approx(answer, abs=2e-3)
@@ -302,14 +327,14 @@ def test_script_figures(tmp_path):
     completed = run_script(tmp_path, "good")
     assert completed.returncode == 0, completed.stderr
     figures = dict(line.split(" = ") for line in completed.stdout.splitlines())
-    assert int(figures["code"]) == 9
-    assert float(figures["vc_v"]) == pytest.approx(0.6, abs=1e-3)
+    assert int(figures["code"]) == 10
+    assert float(figures["vc_v"]) == pytest.approx(0.45, abs=1e-3)
     assert float(figures["freq_mhz"]) == pytest.approx(2440.0, abs=channel.VC_TOLERANCE_MHZ)
     assert float(figures["kvco_mhz_per_v"]) == pytest.approx(400.0, rel=2e-3)
     assert float(figures["pushing_mhz_per_v"]) == pytest.approx(20.0, rel=0.05)
     assert float(figures["swing_pct"]) == pytest.approx(95.0, abs=0.1)
-    assert float(figures["cover_margin_mhz"]) == pytest.approx(160.0, abs=0.5)
-    assert int(figures["cover_code"]) == 9
+    assert float(figures["cover_margin_mhz"]) == pytest.approx(100.0, abs=0.5)
+    assert int(figures["cover_code"]) == 10
     assert 12 <= int(figures["simulations"]) <= 17
     assert (tmp_path / "channel.log").read_text().count(" f ") == int(figures["simulations"])
 
@@ -322,14 +347,14 @@ def test_script_fails_on_bad_output(tmp_path, mode):
 
 
 def test_script_out_of_reach_prints_coverage(tmp_path):
-    # 800 MHz slower than the table: code 0 spans 1980 to 2420 MHz, code 1 1920 to 2360 MHz
+    # 950 MHz slower than the table: code 0 spans 1950 to 2390 MHz, code 1 1890 to 2330 MHz
     completed = run_script(tmp_path, "slow")
     assert completed.returncode != 0
     figures = dict(line.split(" = ") for line in completed.stdout.splitlines())
     assert "kvco_mhz_per_v" not in figures
     assert int(figures["cover_code"]) == 0
-    assert float(figures["cover_margin_mhz"]) == pytest.approx(-60.0, abs=0.5)
-    assert float(figures["code1_f_vc_max_mhz"]) == pytest.approx(2360.0, abs=0.5)
+    assert float(figures["cover_margin_mhz"]) == pytest.approx(-90.0, abs=0.5)
+    assert float(figures["code1_f_vc_max_mhz"]) == pytest.approx(2330.0, abs=0.5)
 
 
 def test_script_fails_without_environment(tmp_path):
@@ -346,3 +371,9 @@ def test_script_fails_without_top(tmp_path):
         capture_output=True, text=True, timeout=60)
     assert completed.returncode != 0
     assert completed.stdout == ""
+
+
+def test_running_vsg_by_corner_supply():
+    assert channel.running_vsg(1.62) == {"vsg_nominal": 0.78, "vsg_hot": 0.729, "vsg_cold": 0.828}
+    assert channel.running_vsg(1.98)["vsg_cold"] == 0.668
+    assert channel.running_vsg(1.8)["vsg_hot"] == 0.685

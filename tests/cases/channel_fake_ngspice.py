@@ -14,7 +14,7 @@ EDGE_S = 20e-12
 
 
 def frequency_mhz(code, vc, vdd):
-    return BASE_MHZ - STEP_MHZ * code + KVCO_MHZ_PER_V * (vc - 0.65) + PUSHING_MHZ_PER_V * (vdd - 1.8)
+    return BASE_MHZ - STEP_MHZ * code + KVCO_MHZ_PER_V * (vc - 0.35) + PUSHING_MHZ_PER_V * (vdd - 1.8)
 
 
 def square(t, period, high):
@@ -47,7 +47,7 @@ def main():
         return
 
     # every code too slow for the channel
-    shift = -800.0 if mode == "slow" else 0.0
+    shift = -950.0 if mode == "slow" else 0.0
     period = 1e-6 / (frequency_mhz(code, vc, vdd) + shift)
     lines = [" time v(lo_p) v(lo_n)"]
     for k in range(int(stop / step) + 1):

@@ -11,7 +11,12 @@ Each note gives what failed, the cause and the fix. All runs are schematic simul
 - **Start-up hold loaded the ring.** Hold devices of 8 and 16 um on a1 and b1 slowed the ring and made the two sides unequal. They were cut to 2 and 4 um, with matched dummies on the other node.
 - **Frequency pushed by the band levels.** With the bank switch gates driven straight from the vdd-level band pins, the LO at tt moved 112 MHz/V with the supply (2451 MHz at 1.75 V, 2440 MHz at 1.85 V, 60 ns runs with the rail settled). The switch resistance in series with each unit followed the gate drive. Driving the gates at 1.35 V cut this to about 29 MHz/V, most of which was the rail's own line regulation. The core now buffers each band bit with inverters on vrail, and the switches are nfet_01v8_lvt so that 1.35 V of gate drive still gives a low resistance.
 
+- **Kvco near the limit at the centred code.** With a vc divider of 0.75 the tuning curves were flat above about 0.7 V of vc, so the code that best centred the channel reached 2440 MHz on the steep part of its curve. Kvco there read 596 to 684 MHz/V over the corners (channel bench, schematic), against a limit of 700. A divider of 0.6 spreads the switches' live window over the whole control range.
+
 ## Benches
 
 - **Pushing read from unsettled runs.** The first channel search measured pushing from runs of about 6 ns after `.ic`. The regulator had not settled, and the figure read 866 MHz/V at tt. A 60 ns run gave the settled value.
 - **`meas` with a threshold parameter.** The supply parameter `vdd` is not a vector inside `.control`, so thresholds are taken from `@vsup[dc]` and passed to `meas` with `$&`.
+- **Rail far from its running point after `.ic`.** With only vrail set by `.ic`, the operating point holds the ring's nodes and draws a different current than the running ring, so the pass gate starts at the wrong Vsg. The rail then swung by 14 mV (tt) to 57 mV (ss_hot) and took more than 50 ns to settle, and a run of 3 ns read the frequency up to 45 MHz high. The decks now set the pass gate to its running Vsg for the corner (found by an operating point of a temperature probe) and measure after 60 periods, when the slower vcg and buffer-bias nodes have settled too.
+- **Band search at 0.65 V.** Holding vc at 0.65 V during the bit search picked bands that reach 2440 MHz only at the top of their curves (at tt, code 8 stops at 2424 MHz). The search now holds vc at 0.35 V, near mid-band in frequency, and the tuning code is the one of the searched code and its neighbours that covers the channel best.
+- **ngspice control expressions.** In a `.control` block the ternary operator returned its first branch whatever the condition, and `if name` on a vector holding zero was taken as true. Corner choices in the decks are written as `if value > limit` blocks.
