@@ -1,94 +1,0 @@
-lo: whole LO at the band plan's code and control voltage for the corner
-* BAND PLAN POINTS
-* code and vc that put the schematic LO near 2440 MHz at each corner (band plan)
-.param code_tt=6 vc_tt=0.45
-.param code_ss_hot=3 vc_ss_hot=0.45
-.param code_ss_cold=0 vc_ss_cold=0.30
-.param code_ff_hot=14 vc_ff_hot=0.40
-.param code_ff_cold=12 vc_ff_cold=0.40
-
-* FIXTURES
-vsup vsupply 0 {vdd}
-rsup vsupply vdd 0.5
-vrefs vrefs 0 0.9
-rref vrefs vref 1k
-vens ens 0 {vdd}
-ren ens en 100
-* corner decoded from supply and temperature, since both ss and both ff corners share a supply
-bcode codes 0 v = vdd < 1.7 ? (temper > 30 ? code_ss_hot : code_ss_cold) : (vdd > 1.9 ? (temper > 30 ? code_ff_hot : code_ff_cold) : code_tt)
-bvc vcs 0 v = vdd < 1.7 ? (temper > 30 ? vc_ss_hot : vc_ss_cold) : (vdd > 1.9 ? (temper > 30 ? vc_ff_hot : vc_ff_cold) : vc_tt)
-rvc vcs vc 1k
-cvc vc 0 20p
-bb3 b3s 0 v = vdd * floor(v(codes) / 8)
-bb2 b2s 0 v = vdd * (floor(v(codes) / 4) - 2 * floor(v(codes) / 8))
-bb1 b1s 0 v = vdd * (floor(v(codes) / 2) - 2 * floor(v(codes) / 4))
-bb0 b0s 0 v = vdd * (v(codes) - 2 * floor(v(codes) / 2))
-rb3 b3s band3 100
-rb2 b2s band2 100
-rb1 b1s band1 100
-rb0 b0s band0 100
-
-* DEVICE UNDER TEST
-.include cells/cobring_core.spice
-.include cells/cobring_lo.spice
-xdut vdd 0 en vref vc band3 band2 band1 band0 lo_p lo_n cobring_lo
-
-* MIXER GATE LOAD
-vmix mix 0 0.6
-xmp1 mix lo_p mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp2 mix lo_p mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn1 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* RUNNING STATE
-.ic v(xdut.vrail)=1.35 v(xdut.xldo.fb)=0.9 v(xdut.run)={vdd} v(vc)={vc_tt}
-+ v(xdut.xcore.a1)=0 v(xdut.xcore.b1)=1.35 v(xdut.xcore.a2)=1.35 v(xdut.xcore.b2)=0 v(xdut.a3)=0.2 v(xdut.b3)=1.1
-
-.tran 2p 60n
-.save v(lo_p) v(lo_n) i(vsup) v(xdut.vrail) v(xdut.a3) v(xdut.b3)
-
-.control
-run
-let th = @vsup[dc] / 2
-
-* frequency from lo_p rising edges 12 to 20
-meas tran tr0 when v(lo_p)=$&th rise=120
-meas tran tr8 when v(lo_p)=$&th rise=128
-let period = (tr8 - tr0) / 8
-let freq_mhz = 1e-6 / period
-print freq_mhz
-
-* duty of each side and skew of the pulse centres, averaged over 8 periods
-let k = 0
-let hp = 0
-let hn = 0
-let sk = 0
-while k < 8
-  let ed = 120 + k
-  meas tran rp when v(lo_p)=$&th rise=$&ed
-  meas tran fp when v(lo_p)=$&th fall=1 td=$&rp
-  meas tran rn when v(lo_n)=$&th rise=1 td=$&rp
-  meas tran fn when v(lo_n)=$&th fall=1 td=$&rn
-  let hp = hp + (fp - rp)
-  let hn = hn + (fn - rn)
-  let sk = sk + ((rn + fn) - (rp + fp)) / 2 - period / 2
-  let k = k + 1
-end
-let duty_p_pct = 100 * hp / 8 / period
-let duty_n_pct = 100 * hn / 8 / period
-let skew_deg = 360 * sk / 8 / period
-meas tran isup avg i(vsup) from=$&tr0 to=$&tr8
-let idd_ma = -1000 * isup
-meas tran railavg avg v(xdut.vrail) from=$&tr0 to=$&tr8
-meas tran a3max max v(xdut.a3) from=$&tr0 to=$&tr8
-meas tran a3min min v(xdut.a3) from=$&tr0 to=$&tr8
-
-* duty and skew only count inside the channel
-if freq_mhz < 2400 | freq_mhz > 2480
-  echo "lo: frequency outside 2400 to 2480 MHz, duty and skew not judged"
-  print freq_mhz idd_ma
-  echo out
-end
-print duty_p_pct duty_n_pct skew_deg idd_ma railavg a3max a3min
-.endc
-.end
