@@ -122,7 +122,7 @@ end
 
 * ENABLE, BIAS SETTLING
 * The ring nodes stay low until en rises, as a held ring does.
-let tstop = 2e-9 + 252*period
+let tstop = 2e-9 + 272*period
 alterparam duty=0.5
 alterparam en0=0
 alterparam ten=2n

@@ -27,7 +27,7 @@ VC_RUNS = 4
 RAIL_V = 1.35
 
 # pass-device Vsg with the ring running at 2440 MHz (nominal, hot, cold), by the corner's supply
-RUNNING_VSG = {"ss": (0.78, 0.729, 0.828), "tt": (0.685, 0.685, 0.685), "ff": (0.61, 0.5615, 0.668)}
+RUNNING_VSG = {"ss": (0.67, 0.597, 0.746), "tt": (0.572, 0.572, 0.572), "ff": (0.49, 0.419, 0.566)}
 RUN_TIMEOUT_S = 900
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

@@ -1,11 +1,5 @@
 lo: whole LO at the band plan's code and control voltage for the corner
-* BAND PLAN POINTS
-* code and vc that put the schematic LO near 2440 MHz at each corner (band plan)
-.param code_tt=6 vc_tt=0.43
-.param code_ss_hot=3 vc_ss_hot=0.45
-.param code_ss_cold=0 vc_ss_cold=0.33
-.param code_ff_hot=15 vc_ff_hot=0.34
-.param code_ff_cold=12 vc_ff_cold=0.34
+.include benches/band_points.spice
 
 * FIXTURES
 vsup vsupply 0 {vdd}
@@ -14,15 +8,8 @@ vrefs vrefs 0 0.9
 rref vrefs vref 1k
 vens ens 0 {vdd}
 ren ens en 100
-* corner decoded from supply and temperature, since both ss and both ff corners share a supply
-bcode codes 0 v = vdd < 1.7 ? (temper > 30 ? code_ss_hot : code_ss_cold) : (vdd > 1.9 ? (temper > 30 ? code_ff_hot : code_ff_cold) : code_tt)
-bvc vcs 0 v = vdd < 1.7 ? (temper > 30 ? vc_ss_hot : vc_ss_cold) : (vdd > 1.9 ? (temper > 30 ? vc_ff_hot : vc_ff_cold) : vc_tt)
 rvc vcs vc 1k
 cvc vc 0 20p
-bb3 b3s 0 v = vdd * floor(v(codes) / 8)
-bb2 b2s 0 v = vdd * (floor(v(codes) / 4) - 2 * floor(v(codes) / 8))
-bb1 b1s 0 v = vdd * (floor(v(codes) / 2) - 2 * floor(v(codes) / 4))
-bb0 b0s 0 v = vdd * (v(codes) - 2 * floor(v(codes) / 2))
 rb3 b3s band3 100
 rb2 b2s band2 100
 rb1 b1s band1 100
@@ -41,35 +28,18 @@ xmn1 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 xmn2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RUNNING STATE
-* The pass gate starts at its running Vsg for the corner. An operating point with the ring's
-* nodes held draws a different current, and the rail would otherwise take 50 ns to recover.
-.param vsg_ic=0.685
-btemp celsius 0 v = temper
+.param vsg_ic=0.572
 .ic v(xdut.xldo.gate)={vdd - vsg_ic} v(xdut.vrail)=1.35 v(xdut.xldo.fb)=0.9 v(xdut.run)={vdd}
 + v(xdut.xcore.a1)=0 v(xdut.xcore.b1)=1.35 v(xdut.xcore.a2)=1.35 v(xdut.xcore.b2)=0 v(xdut.a3)=0.2 v(xdut.b3)=1.1
 
 .tran 1p 40n
-.save v(celsius) v(lo_p) v(lo_n) i(vsup) v(xdut.vrail) v(xdut.a3) v(xdut.b3)
+.save v(vsgs) v(lo_p) v(lo_n) i(vsup) v(xdut.vrail) v(xdut.a3) v(xdut.b3)
 
 .control
 
 * PASS GATE FOR THE CORNER
 op
-let supply = @vsup[dc]
-let celsius = v(celsius)
-let vsg = 0.685
-if supply < 1.7
-  let vsg = 0.828
-  if celsius > 30
-    let vsg = 0.729
-  end
-end
-if supply > 1.9
-  let vsg = 0.668
-  if celsius > 30
-    let vsg = 0.5615
-  end
-end
+let vsg = v(vsgs)
 alterparam vsg_ic=$&vsg
 reset
 run

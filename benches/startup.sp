@@ -1,11 +1,5 @@
 startup: whole LO from enable to full antiphase swing, then from an in-phase ring
-* BAND PLAN POINTS
-* code and vc that put the schematic LO near 2440 MHz at each corner (band plan)
-.param code_tt=6 vc_tt=0.45
-.param code_ss_hot=3 vc_ss_hot=0.45
-.param code_ss_cold=0 vc_ss_cold=0.30
-.param code_ff_hot=14 vc_ff_hot=0.40
-.param code_ff_cold=12 vc_ff_cold=0.40
+.include benches/band_points.spice
 
 .param ten=5n
 .param railup=0   $ 1 starts the second run with the rail up and run high
@@ -17,15 +11,8 @@ vrefs vrefs 0 0.9
 rref vrefs vref 1k
 vens ens 0 pwl(0 {vdd*railup} {ten} {vdd*railup} {ten+50p} {vdd})
 ren ens en 100
-* corner decoded from supply and temperature, since both ss and both ff corners share a supply
-bcode codes 0 v = vdd < 1.7 ? (temper > 30 ? code_ss_hot : code_ss_cold) : (vdd > 1.9 ? (temper > 30 ? code_ff_hot : code_ff_cold) : code_tt)
-bvc vcs 0 v = vdd < 1.7 ? (temper > 30 ? vc_ss_hot : vc_ss_cold) : (vdd > 1.9 ? (temper > 30 ? vc_ff_hot : vc_ff_cold) : vc_tt)
 rvc vcs vc 1k
 cvc vc 0 20p
-bb3 b3s 0 v = vdd * floor(v(codes) / 8)
-bb2 b2s 0 v = vdd * (floor(v(codes) / 4) - 2 * floor(v(codes) / 8))
-bb1 b1s 0 v = vdd * (floor(v(codes) / 2) - 2 * floor(v(codes) / 4))
-bb0 b0s 0 v = vdd * (v(codes) - 2 * floor(v(codes) / 2))
 rb3 b3s band3 100
 rb2 b2s band2 100
 rb1 b1s band1 100
@@ -45,14 +32,21 @@ xmn2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 
 * INITIAL STATE
 * The cold run holds these nodes at the zero they reach anyway with en low. The second run
-* puts the rail and run where they sit when running, with both ring sides in phase.
-.ic v(xdut.vrail)={1.35*railup} v(xdut.xldo.fb)={0.9*railup} v(xdut.run)={vdd*railup}
+* puts the rail, run and pass gate where they sit when running, with both ring sides in phase.
+.param vsg_ic=0.572
+.ic v(xdut.xldo.gate)={vdd - vsg_ic*railup} v(xdut.vrail)={1.35*railup} v(xdut.xldo.fb)={0.9*railup} v(xdut.run)={vdd*railup}
 + v(xdut.xcore.a1)=0 v(xdut.xcore.b1)=0 v(xdut.xcore.a2)={1.35*railup} v(xdut.xcore.b2)={1.35*railup}
 + v(xdut.a3)={0.2*railup} v(xdut.b3)={0.2*railup}
 
-.save v(lo_p) v(lo_n) v(xdut.a3) v(xdut.b3) v(xdut.vrail) v(xdut.run)
+.save v(vsgs) v(lo_p) v(lo_n) v(xdut.a3) v(xdut.b3) v(xdut.vrail) v(xdut.run)
 
 .control
+op
+let vsg = v(vsgs)
+alterparam vsg_ic=$&vsg
+reset
+let t_cold = -1
+let t_inphase = -1
 let pass = 0
 while pass < 2
 
@@ -61,14 +55,12 @@ while pass < 2
     tran 2p 450n 0 2p
     let t0 = 5n
     let tstop = 450n
-    wrdata cold.txt v(xdut.vrail) v(xdut.run) v(xdut.a3) v(xdut.b3) v(lo_p) v(lo_n)
   else
     alterparam railup=1
     reset
     tran 2p 100n 0 2p
     let t0 = 0
     let tstop = 100n
-    wrdata inphase.txt v(xdut.vrail) v(xdut.run) v(xdut.a3) v(xdut.b3) v(lo_p) v(lo_n)
   end
   let th = @vsup[dc] / 2
   let full = 0.9 * @vsup[dc]
@@ -77,27 +69,46 @@ while pass < 2
   * PERIOD BY PERIOD
   * Each lo_p period must show full swing on both outputs and a3 to b3 within 10 degrees
   * of antiphase. The last failing period ends the search, so the figure is the start of
-  * the unbroken good run that lasts to the end of the window.
+  * the unbroken good run that lasts to the end of the window. Every result is preset to
+  * -1 because a failed meas leaves the previous value in place.
   let tlast = tstop - 2n
   let settled = -1
   let count = 0
-  let edge = 0
+  let missed = 0
+  let edge = -1
   meas tran edge when v(lo_p)=$&th rise=1 td=$&t0 > /dev/null
-  while edge < tlast & count < 4000
-    let next = 0
-    meas tran next when v(lo_p)=$&th rise=1 td=$&edge > /dev/null
+  if edge < 0
+    let missed = 1
+  end
+  while missed = 0 & edge < tlast & count < 4000
+    let next = -1
+    let ppp = -1
+    let ppn = -1
+    let ta = -1
+    let tb = -1
+    * $& writes six digits, so a search can return a crossing up to 1 ps before its td. The lo_p
+    * search starts 10 ps late for that reason, and a b3 crossing just ahead of a3 (sides in
+    * phase) reads as a phase near zero rather than a lost edge.
+    let after = edge + 10p
+    meas tran next when v(lo_p)=$&th rise=1 td=$&after > /dev/null
     if next <= edge
+      let missed = 1
       break
     end
-    meas tran pmax max v(lo_p) from=$&edge to=$&next > /dev/null
-    meas tran pmin min v(lo_p) from=$&edge to=$&next > /dev/null
-    meas tran nmax max v(lo_n) from=$&edge to=$&next > /dev/null
-    meas tran nmin min v(lo_n) from=$&edge to=$&next > /dev/null
+    meas tran ppp pp v(lo_p) from=$&edge to=$&next > /dev/null
+    meas tran ppn pp v(lo_n) from=$&edge to=$&next > /dev/null
     meas tran ta when v(xdut.a3)=$&mid rise=1 td=$&edge > /dev/null
-    meas tran ta2 when v(xdut.a3)=$&mid rise=2 td=$&edge > /dev/null
+    if ppp < 0 | ppn < 0 | ta < 0
+      let missed = 1
+      break
+    end
     meas tran tb when v(xdut.b3)=$&mid rise=1 td=$&ta > /dev/null
-    let phase = (tb - ta) / (ta2 - ta)
-    let good = (pmax - pmin >= full) & (nmax - nmin >= full) & (abs(phase - 0.5) <= 10 / 360)
+    if tb < 0
+      let missed = 1
+      break
+    end
+    let phase = (tb - ta) / (next - edge)
+    let good = (ppp >= full) & (ppn >= full) & (abs(phase - 0.5) <= 10 / 360)
     if good
       if settled < 0
         let settled = edge
@@ -109,16 +120,30 @@ while pass < 2
     let count = count + 1
   end
 
-  * VERDICT
-  * A good run shorter than 20 ns cannot show that the LO holds, so it prints no figure.
-  if settled < 0 | edge < tlast | settled > tlast - 20n
-    echo "startup: no steady antiphase full swing before the window ends"
-  else
-    let t_swing_ns = (settled - t0) * 1e9
-    print t_swing_ns
+  * A good run shorter than 20 ns cannot show that the LO holds, so it gives no time.
+  if missed = 0 & settled >= 0 & edge >= tlast & settled <= tlast - 20n
+    if pass = 0
+      let t_cold = (settled - t0) * 1e9
+    else
+      let t_inphase = (settled - t0) * 1e9
+    end
   end
-  echo "startup: $&count periods judged"
+  if missed
+    echo "startup: run $&pass lost the lo_p or ring edges after $&count periods"
+  end
   let pass = pass + 1
 end
+
+* VERDICT
+if t_cold < 0 | t_inphase < 0
+  echo "startup: no steady antiphase full swing before the window ends (cold $&t_cold ns, in phase $&t_inphase ns)"
+  quit 1
+end
+echo "startup: cold enable $&t_cold ns, in-phase ring $&t_inphase ns"
+let t_swing_ns = t_cold
+if t_inphase > t_cold
+  let t_swing_ns = t_inphase
+end
+print t_swing_ns
 .endc
 .end

@@ -7,22 +7,22 @@ xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * REPLICA BIAS
 * While disabled the bias is pulled to vss. The first-stage outputs then sit high, and the
 * coupled swing of a ring node cannot reach the trip point.
-xnrep bias bias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the first stage
-xprep bias bias head vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ copy of the first stage
+xnrep bias bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the first stage
+xprep bias bias head vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ copy of the first stage
 xphead head enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its drop moves the trip point by a few mV only
 xnoff bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds a quiet node
 
 * COUPLING AND BIAS RESISTORS
-xcca ina ga sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, about three times the gate, keeps 0.75 of the swing
-xccb inb gb sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, about three times the gate, keeps 0.75 of the swing
+xcca ina ga sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, keeps about 0.6 of the ring swing at the gate
+xccb inb gb sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, keeps about 0.6 of the ring swing at the gate
 xrba bias ga vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, corner near 35 MHz, settles in about 10 ns
 xrbb bias gb vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, corner near 35 MHz, settles in about 10 ns
 
 * FIRST STAGES
-xn1a xa ga vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ largest gate that keeps the ring node under 10 fF
-xp1a xa ga vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ p/n of 3 balances rise and fall
-xn1b xb gb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ largest gate that keeps the ring node under 10 fF
-xp1b xb gb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ p/n of 3 balances rise and fall
+xn1a xa ga vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ area for trip-point matching, since its offset sets most of the skew
+xp1a xa ga vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ p/n of 3 balances rise and fall
+xn1b xb gb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ area for trip-point matching, since its offset sets most of the skew
+xp1b xb gb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ p/n of 3 balances rise and fall
 
 * CROSS-COUPLING
 * Footers open the latch while disabled, because both first-stage outputs are then high
@@ -61,6 +61,13 @@ xn4a lo_p za vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 xp4a lo_p za vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ p/n of 2.6 centres the duty at tt
 xn4b lo_n zb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 45 fF of mixer gates at a fanout of 2
 xp4b lo_n zb vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ p/n of 2.6 centres the duty at tt
+
+* NEUTRALIZATION
+* Each gate is tied to the other side's first-stage output, which moves with it, through the
+* smallest MIM plate. This cancels the Miller charge of the first stage, whose full-rail swing
+* would otherwise load the ring node by an amount that follows vdd and push the frequency.
+xcna ga xb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF, near the first stage's gate-drain overlap
+xcnb gb xa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF, near the first stage's gate-drain overlap
 
 * WIRE ESTIMATES
 cwga ga vss 1f

@@ -1,4 +1,3 @@
-* ring core: three delay cells, a bank on each of the six nodes, vc divider and start-up hold
 .subckt cobring_core vrail vss vc band3 band2 band1 band0 run a3 b3
 
 * RING

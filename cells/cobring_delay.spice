@@ -1,8 +1,7 @@
-* nfet_01v8_lvt inverters: the regular device leaves the bare ring under 3 GHz at ss_cold on a 1.35 V rail
 .subckt cobring_delay ina inb outa outb vcg vrail vss
 
 * INVERTERS
-xna outa ina vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 ad=3.92 as=3.92 pd=27.58 ps=27.58   ; sets edge rate for 2.44 GHz at about 1.2 mA a cell
+xna outa ina vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 ad=3.92 as=3.92 pd=27.58 ps=27.58   ; lvt, because a regular-Vt ring ran under 2.6 GHz at ss_cold with no bank; W sets the edge rate at about 1.2 mA a cell
 xnb outb inb vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 ad=3.92 as=3.92 pd=27.58 ps=27.58
 xpa outa ina vrail vrail sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; p/n 2.7 was fastest in the ratio sweep
 xpb outb inb vrail vrail sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58

@@ -17,14 +17,14 @@ xbdown nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 
 * ERROR AMPLIFIER
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, sets gm and so the crossover
-xinf mir fb tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide lvt keeps 0.28 V on the tail at ss_cold, long for gain
-xinr gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xinf
+xinf mir fb tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt keeps 0.29 V on the tail at ss_cold, L = 4 halves the pair's gds for line regulation
+xinr gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xinf
 xmd mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ Vsg near the pass device's own
 xmo gate mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xmd
-xcomp vdd gate sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF dominant pole, to vdd so the gate follows the supply
+xcomp vdd gate sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, with the pass device's own 2.4 pF it sets the dominant pole
 
 * PASS DEVICE
-xpass out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 ad=116 as=116 pd=800.58 ps=800.58 $ 5 mA with 0.27 V across it at ss_cold
+xpass out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 ad=232 as=232 pd=1600.58 ps=1600.58 $ saturated with 0.27 V across it at ss_hot, for loop gain
 xoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pass device off
 xdis out enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties 15 pF in about 20 ns
 
@@ -32,7 +32,7 @@ xdis out enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xrtop sense fb vss sky130_fd_pr__res_high_po w=1 l=100 $ three equal 33 kOhm units, 0.9 V tap at 1.35 V
 xrmid fb third vss sky130_fd_pr__res_high_po w=1 l=100
 xrbot third vss vss sky130_fd_pr__res_high_po w=1 l=100
-xff sense fb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF zero near 25 MHz, also cancels the pair's input pole
+xff sense fb sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, twice the pair's input capacitance, so the divider stays flat
 
 * RAIL DETECTOR
 * Nine units below two trip the comparator at 1.1 V of rail. Shorting one top unit once running drops it to 1.0 V.
@@ -69,7 +69,7 @@ xl4p start startb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * START-UP GATE DRIVE
 * A 1:20 replica of the pass device at 150 uA sets the gate near its running Vsg and slews the gate node in about 15 ns.
-xrep rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1/20 of xpass
+xrep rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1/20 of xpass
 xrsw rep start rsink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ no current once running
 xrsink rsink nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 15 x nbias, 150 uA
 xtgn gate start rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance against the OTA's 20 uA

@@ -374,6 +374,6 @@ def test_script_fails_without_top(tmp_path):
 
 
 def test_running_vsg_by_corner_supply():
-    assert channel.running_vsg(1.62) == {"vsg_nominal": 0.78, "vsg_hot": 0.729, "vsg_cold": 0.828}
-    assert channel.running_vsg(1.98)["vsg_cold"] == 0.668
-    assert channel.running_vsg(1.8)["vsg_hot"] == 0.685
+    assert channel.running_vsg(1.62) == {"vsg_nominal": 0.67, "vsg_hot": 0.597, "vsg_cold": 0.746}
+    assert channel.running_vsg(1.98)["vsg_cold"] == 0.566
+    assert channel.running_vsg(1.8)["vsg_hot"] == 0.572
