@@ -5,11 +5,12 @@ noise: phase noise at 10 MHz offset, an estimate from .noise on one delay stage
 * The rail is an ideal 1.35 V source here, so regulator noise is not counted.
 
 * BAND PLAN POINTS
-.param code_tt=6 vc_tt=0.45
-.param code_ss_hot=3 vc_ss_hot=0.45
-.param code_ss_cold=0 vc_ss_cold=0.30
-.param code_ff_hot=14 vc_ff_hot=0.40
-.param code_ff_cold=12 vc_ff_cold=0.40
+* The same points as benches/band_points.spice, which this deck cannot include because its vc carries a step.
+.param code_tt=6 vc_tt=0.44
+.param code_ss_hot=3 vc_ss_hot=0.48
+.param code_ss_cold=0 vc_ss_cold=0.37
+.param code_ff_hot=15 vc_ff_hot=0.34
+.param code_ff_cold=12 vc_ff_cold=0.35
 .param dvc=0 vm=0.675
 
 * FIXTURES

@@ -45,6 +45,9 @@ op
 let vsg = v(vsgs)
 alterparam vsg_ic=$&vsg
 reset
+
+* Vectors made in the constants plot stay visible from every later analysis.
+setplot const
 let t_cold = -1
 let t_inphase = -1
 let pass = 0

@@ -13,6 +13,17 @@ Each note gives what failed, the cause and the fix. All runs are schematic simul
 
 - **Kvco near the limit at the centred code.** With a vc divider of 0.75 the tuning curves were flat above about 0.7 V of vc, so the code that best centred the channel reached 2440 MHz on the steep part of its curve. Kvco there read 596 to 684 MHz/V over the corners (channel bench, schematic), against a limit of 700. A divider of 0.6 spreads the switches' live window over the whole control range.
 
+## Regulator
+
+- **Line regulation at ss.** With the OTA input pair at L = 2 the rail moved 4.0 mV/V at ss_cold and 7.4 mV/V at ss_hot, and the channel search read 38 to 40 MHz/V of pushing at both ss corners. The pair's output conductance was the larger of the two at the OTA output. L = 4 raised the OTA gain from about 79 to 118 at ss_cold.
+- **Phase margin lost to the longer pair.** The L = 4 pair's input capacitance slowed the feedback divider, and ff_cold fell from 72 to 60 degrees. The feed-forward capacitor across the top divider unit went from 0.2 to 0.6 pF.
+- **Pass device in triode at ss_hot.** At 1.62 V and 85 C the 400 um pass device needed 0.355 V of Vdsat with 0.27 V across it, so its gain was about 2 and the loop took about 200 ns to settle. Pushing at ss_hot read 149 MHz/V from runs that had not settled. The pass device is now 800 um with the start-up replica kept at 1:20, and the compensation capacitor was cut from 1.25 to 0.45 pF because the pass gate itself now carries 2.4 pF. Pushing at ss_hot became 23 MHz/V and the lowest phase margin 73 degrees.
+
+## Buffer
+
+- **Pushing through the buffer input.** With the ring rail held at exactly 1.35 V the LO still moved 11 MHz/V with vdd. The first stage's gate-drain charge swings with vdd and loads a3 and b3. A 1 x 1 um MIM from each first-stage gate to the other side's first-stage output cancels it, and the figure is now under 1 MHz/V at tt.
+- **Skew from the first stage.** The first stage's trip-point mismatch sets most of the buffer's skew. A smaller first stage gave a skew sigma of 7.4 deg on the buffer alone. It is now 3/9 um, and the whole LO shows 2.9 deg (mean + 3 sigma) over 30 samples at tt.
+
 ## Benches
 
 - **Pushing read from unsettled runs.** The first channel search measured pushing from runs of about 6 ns after `.ic`. The regulator had not settled, and the figure read 866 MHz/V at tt. A 60 ns run gave the settled value.
@@ -20,3 +31,7 @@ Each note gives what failed, the cause and the fix. All runs are schematic simul
 - **Rail far from its running point after `.ic`.** With only vrail set by `.ic`, the operating point holds the ring's nodes and draws a different current than the running ring, so the pass gate starts at the wrong Vsg. The rail then swung by 14 mV (tt) to 57 mV (ss_hot) and took more than 50 ns to settle, and a run of 3 ns read the frequency up to 45 MHz high. The decks now set the pass gate to its running Vsg for the corner (found by an operating point of a temperature probe) and measure after 60 periods, when the slower vcg and buffer-bias nodes have settled too.
 - **Band search at 0.65 V.** Holding vc at 0.65 V during the bit search picked bands that reach 2440 MHz only at the top of their curves (at tt, code 8 stops at 2424 MHz). The search now holds vc at 0.35 V, near mid-band in frequency, and the tuning code is the one of the searched code and its neighbours that covers the channel best.
 - **ngspice control expressions.** In a `.control` block the ternary operator returned its first branch whatever the condition, and `if name` on a vector holding zero was taken as true. Corner choices in the decks are written as `if value > limit` blocks.
+- **Start-up bench found the same edge twice.** `$&` writes six digits, so a search from `td` at an edge could return that edge again, and the draft stopped after 13 periods. The lo_p search starts 10 ps after the last edge.
+- **Stale values in the start-up search.** A failed `meas` left its vector at the previous value. Every per-period result is preset to -1 and checked, and a lost edge ends the run with no figure.
+- **Loop record taken before the rail settled.** A 100 ns settle gave a false 102 degrees at ss_hot. The deck now fails when the rail moves more than 0.1 mV in the 30 ns before the step, and starts the pass gate at its running Vsg.
+- **`.noise` results dropped by `.save`.** The noise spectra must be named in `.save`, and `.noise` needs an input source with an AC value of its own.
