@@ -34,12 +34,12 @@ Findings of the first review
      - Nothing selects antiphase, so the two sides can run in phase
      - serious
      - Start-up hold of a1 low and b1 high in the core; the startup figure demands a3/b3 at 180 +- 10 deg; a second run starts in phase
-     - ``startup`` at all five corners, both runs. STARTUP_RESULT
+     - ``startup`` at all five corners, both runs. The printed figure is the later of the two runs. Cold enable took 25 ns (ff_hot) to 60 ns (ss_cold) against 400 ns. In the in-phase run a3 and b3 left the in-phase mode and held antiphase within 5 to 8 ns at every corner (design runs of the bench before the pass device was widened; the sign-off run prints only the later of the two times).
    * - 5
      - ``.ac`` at the ring's metastable point judges the regulator at a load it never sees
      - serious
      - Phase margin from a 5 mV vref step with the ring running, by FFT of the rail
-     - ``loop`` at all five corners (phase_margin row) and ``tests/test_loop_pm.py`` on a synthetic second-order response of known margin. LOOP_RESULT
+     - ``loop`` at all five corners (phase_margin row) and ``tests/test_loop_pm.py`` on a synthetic second-order response of known margin. Phase margin 73.1 deg (ff_cold) to 82.9 deg (ss_hot), crossover 9.9 to 21.3 MHz. The .ac cross-check is not written yet and is on the pending list.
    * - 6
      - Large rail decoupling makes the OTA slew the pass gate for about 530 ns after start-up
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - Pushing from line regulation, because the ring moves about 1.9 f per volt of rail
      - serious
      - OTA mirror referred to vdd, long-L input pair for loop gain, band levels on vrail
-     - ``channel`` at all five corners (pushing row). PUSHING_RESULT
+     - ``channel`` at all five corners (pushing row). 0.1 MHz/V (ff_cold) to 23.5 MHz/V (ss_hot) against 30 MHz/V. Before the OTA pair was lengthened and the pass device widened, ss_hot and ss_cold read 40 and 39 MHz/V. The rail's line regulation is not yet printed beside the pushing figure.
    * - 8
      - Push steps of +-50 mV leave the specified supply range
      - serious
@@ -59,12 +59,12 @@ Findings of the first review
      - A resistor from output to input biases the buffer at the output's mean, not at the trip point
      - serious
      - First stages biased from a shorted replica inverter, weak cross-coupling between the sides, four inverters a side
-     - ``lo`` at all five corners and with 30 mismatch samples at tt (duty_p, duty_n and skew rows). DUTY_RESULT
+     - ``lo`` at all five corners and with 30 mismatch samples at tt (duty_p, duty_n and skew rows). Over 30 samples at tt, duty_p spans 48.2 to 51.2% and duty_n 47.6 to 51.4% (mean +- 3 sigma) against 46 to 54%, and skew -2.6 to 2.9 deg against 8 deg. The nominal duty over the corners is 48.4% (ff_cold) to 50.5% (ss_hot). The crossing runs at slow and cold and at fast and hot with 1.62 V have not been run yet.
    * - 10
      - OTA tail headroom at ss_cold and 1.62 V
      - moderate
      - lvt input pair; tail Vds of at least 150 mV as a design target
-     - ``loop`` and ``channel`` at ss_cold. HEADROOM_RESULT
+     - ``loop`` and ``channel`` at ss_cold. The loop bench's operating point put 0.29 V across the tail at ss_cold. At ss_cold the loop keeps 76.6 deg and pushing is 10.1 MHz/V, so regulation holds there at 1.62 V. At ss_hot the 400 um pass device was in triode and has been widened to 800 um (see the failure notes).
    * - 11
      - The band search has no out-of-range result
      - moderate
@@ -79,7 +79,7 @@ Findings of the first review
      - CI time over budget
      - serious
      - One channel search bench, bisection over band bits, runs from ``.ic`` near the running state, counts of periods
-     - The README records the CPU-minutes of the whole ``signoff run``. CI_RESULT
+     - The README records the CPU-minutes of the whole ``signoff run``. The last whole run took 76 CPU-minutes, 11.9 minutes on 8 cores.
 
 Cases of the second review
 --------------------------

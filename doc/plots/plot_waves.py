@@ -36,6 +36,34 @@ def running_lo(wave_path, output):
     figure.savefig(output, dpi=90)
 
 
+def startup(wave_path, output):
+    """Rail, run, ring outputs and buffer outputs from a cold enable."""
+    data = np.loadtxt(wave_path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] < 7:
+        sys.exit(f"{wave_path}: expected time, vrail, run, a3, b3, lo_p, lo_n")
+    time, rail, run, a3, b3, lo_p, lo_n = data[:, :7].T
+    t_ns = time * 1e9
+
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.2))
+    axes[0].plot(t_ns, rail, label="vrail")
+    axes[0].plot(t_ns, run, label="run")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="lower right", fontsize=8)
+    axes[1].plot(t_ns, a3, lw=0.6, label="a3")
+    axes[1].plot(t_ns, b3, lw=0.6, label="b3")
+    axes[1].set_ylabel("ring (V)")
+    axes[1].legend(loc="lower right", fontsize=8)
+    axes[2].plot(t_ns, lo_p, lw=0.6, label="lo_p")
+    axes[2].plot(t_ns, lo_n, lw=0.6, label="lo_n")
+    axes[2].set_ylabel("mixer gates (V)")
+    axes[2].set_xlabel("time (ns), en rises at 5 ns")
+    axes[2].legend(loc="lower right", fontsize=8)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def tuning(logs, output):
     """f(vc) of every band code from `bandplan` run logs, one panel a corner."""
     pattern = re.compile(r"^code=(\d+) vc=([\d.]+) f=([\d.]+)\s*$")
@@ -66,15 +94,18 @@ def tuning(logs, output):
 def main():
     parser = argparse.ArgumentParser(description="Plots for the datasheet from signoff run folders.")
     parser.add_argument("--wave", help="wave.txt of a lo run with vrail, a3, b3, lo_p, lo_n")
+    parser.add_argument("--startup", help="wave file of a cold enable with vrail, run, a3, b3, lo_p, lo_n")
     parser.add_argument("--bandplan", nargs="*", default=[], help="run.log of bandplan runs")
     parser.add_argument("--out", required=True)
     options = parser.parse_args()
     if options.wave:
         running_lo(options.wave, options.out)
+    elif options.startup:
+        startup(options.startup, options.out)
     elif options.bandplan:
         tuning(options.bandplan, options.out)
     else:
-        parser.error("give --wave or --bandplan")
+        parser.error("give --wave, --startup or --bandplan")
 
 
 if __name__ == "__main__":

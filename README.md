@@ -17,9 +17,27 @@ cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a sing
 
 ## Results
 
-Figures are from the whole sign-off run, `signoff run signoff/cobring.toml`, on the schematic with estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. A range gives the worst and best corner.
+Figures are from one whole sign-off run, `signoff run signoff/cobring.toml`, on the schematic with estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. A range gives the worst and best corner.
 
-RESULTS_TABLE
+| row | limit | figure | corner | from | run |
+|---|---|---|---|---|---|
+| lo_typical | 2400 to 2480 MHz | 2439.4 MHz | tt (code 6, vc 0.44 V) | schematic | `lo` |
+| swing | at least 90% of vdd | 104.4 to 110.7% | ff_hot to ss_cold | schematic | `channel` |
+| coverage | margin at least 0 MHz, on the extracted core | 65.7 to 153.5 MHz | ss_cold to tt | schematic only, pending on the extracted core | `channel` |
+| kvco | 150 to 700 MHz/V | 429.2 to 547.2 MHz/V | ss_cold to ff_hot | schematic | `channel` |
+| pushing | at most 30 MHz/V | 0.1 to 23.5 MHz/V | ff_cold to ss_hot | schematic | `channel` |
+| skew | -8 to 8 deg, mean +- 3 sigma, on the extracted core | -2.60 to 2.88 deg | tt, 30 samples | schematic only, pending on the extracted core | `lo` |
+| duty_p | 46 to 54%, mean +- 3 sigma | 48.18 to 51.22% | tt, 30 samples | schematic | `lo` |
+| duty_n | 46 to 54%, mean +- 3 sigma | 47.56 to 51.41% | tt, 30 samples | schematic | `lo` |
+| phase_margin | at least 55 deg | 73.1 to 82.9 deg | ff_cold to ss_hot | schematic | `loop` |
+| startup | at most 400 ns | 25.1 to 59.9 ns | ff_hot to ss_cold | schematic | `startup` |
+| supply_current | at most 7 mA | 4.94 mA | tt | schematic | `lo` |
+| model_frequency | at most 2% | not built | | model | pending |
+| phase_noise (stretch) | at most -88 dBc/Hz | -117.4 to -122.8 dBc/Hz, an estimate from .noise | ff_hot to ss_cold | schematic | `noise` |
+| band_bench, band_reset | 0 failures, 0 unknown outputs | not built | | logic | pending |
+| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not built | | logic | pending |
+
+The `lo` bench also runs at every corner with the corner's own band point (`signoff sim signoff/cobring.toml lo --corner C --samples 0`). There the LO ran at 2439.4 to 2443.1 MHz, with a nominal duty of 48.4% (ff_cold) to 50.5% (ss_hot) and skew under 0.05 deg. The sign-off run judges duty and skew at tt with mismatch only.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The run ends in SIGNOFF OPEN today, because the rows and parts in `signoff/pending` are not built or not met.
 
@@ -59,4 +77,4 @@ make check     # tests of the measurement code
 
 ## CI time
 
-CI_TIME
+The whole `signoff run signoff/cobring.toml` took 11.9 minutes on 8 cores and 76 CPU-minutes (user and system time of the run and its ngspice processes), against the plan's budget of 180 CPU-minutes. The start-up bench (two runs a corner, 450 and 100 ns) and the 30 mismatch samples of `lo` take most of it.

@@ -35,3 +35,10 @@ Each note gives what failed, the cause and the fix. All runs are schematic simul
 - **Stale values in the start-up search.** A failed `meas` left its vector at the previous value. Every per-period result is preset to -1 and checked, and a lost edge ends the run with no figure.
 - **Loop record taken before the rail settled.** A 100 ns settle gave a false 102 degrees at ss_hot. The deck now fails when the rail moves more than 0.1 mV in the 30 ns before the step, and starts the pass gate at its running Vsg.
 - **`.noise` results dropped by `.save`.** The noise spectra must be named in `.save`, and `.noise` needs an input source with an AC value of its own.
+
+## Open
+
+These were seen in the waveforms of the start-up bench at tt (`doc/plots/startup_tt.png`, a 150 ns design copy of the deck) and are not fixed yet. Neither breaks a row of the specification.
+
+- **Rail overshoot after hand-over.** vrail reaches about 1.2 V when the start-up path lets go at 1.1 V, then overshoots to about 1.48 V near 65 ns and settles within 1% only after about 100 ns. The ring runs up to 15% fast meanwhile. The replica drive leaves the pass gate lower than the ring needs at a partial rail. Releasing the start-up path nearer 1.3 V or scaling the replica current to the ring's current at that rail are the candidate fixes.
+- **One output high before the ring runs.** The buffers are enabled with en, about 20 ns before the rail comes up, and their latch settles with lo_p high and lo_n low until the ring starts. The mixer sees one switch closed for that time.
