@@ -39,14 +39,14 @@ The plan asks for a fine range above 1.2 x (largest step + 80 MHz). For the step
 
 ## Tuned points of the whole LO
 
-The `channel` bench searches the band bits with vc at 0.35 V, takes the best-covering code of the searched code and its neighbours, and solves vc for 2440 MHz (schematic, `signoff sim signoff/cobring.toml channel --corner C`).
+The `channel` bench searches the band bits with vc at 0.35 V, takes the best-covering code of the searched code and its neighbours, and solves vc for 2440 MHz. The figures below are from the whole sign-off run (`signoff run signoff/cobring.toml`, schematic), after the buffer's neutralization and the wider pass device. The core-alone table above was run before those changes, which lowered the LO by about 15 MHz at tt.
 
 | corner | code | vc (V) | Kvco (MHz/V) | coverage margin (MHz) |
 |---|---|---|---|---|
-| ss_cold | 0 | 0.33 | 478 | 88 |
-| ss_hot | 3 | 0.45 | 520 | 166 |
-| tt | 6 | 0.43 | 511 | 157 |
-| ff_cold | 12 | 0.34 | 525 | 104 |
-| ff_hot | 15 | 0.34 | 551 | 104 |
+| ss_cold | 0 | 0.375 | 429 | 66 |
+| ss_hot | 3 | 0.480 | 495 | 150 |
+| tt | 6 | 0.438 | 499 | 154 |
+| ff_cold | 12 | 0.346 | 511 | 106 |
+| ff_hot | 15 | 0.339 | 547 | 103 |
 
-The typical point is code 6 with vc at 0.43 V. The `lo` bench uses the point of each corner, and at tt it gave 2442.4 MHz. Kvco stays inside the plan's 200 to 600 MHz/V at every corner.
+The typical point is code 6 with vc at 0.44 V, and `benches/band_points.spice` holds the point of every corner for the decks. At tt the `lo` bench gave 2439.4 MHz there. Kvco stays inside the plan's 200 to 600 MHz/V at every corner.
