@@ -19,12 +19,12 @@ Findings of the first review
      - Ring spread larger than planned, so code 0 is too slow at ss and code 15 too fast at ff
      - serious
      - Band plan measured on the ring core at every corner; lvt inverter NMOS; 2 um MIM units
-     - ``bandplan`` at all five corners: code 0 at vc 1.2 V reaches 2579 MHz at ss_cold and code 15 at vc 0.1 V reaches 2286 MHz at ff_hot. ``channel`` at all five corners (coverage row): margin 88 MHz (ss_cold) to 166 MHz (ss_hot).
+     - ``bandplan`` at all five corners: code 0 at vc 1.2 V reaches 2579 MHz at ss_cold and code 15 at vc 0.1 V reaches 2286 MHz at ff_hot. ``channel`` at all five corners (coverage row, last sign-off run): margin 66 MHz (ss_cold) to 154 MHz (tt).
    * - 2
      - Series tuning PMOS dead above about 0.5 V of vc, so Kvco is zero at the planned centre
      - serious
      - pfet_01v8_lvt switch, vc divider of 0.6, search voltage of 0.35 V and the typical point taken from the band plan
-     - ``channel`` at all five corners (kvco row): 478 to 551 MHz/V at 2440 MHz.
+     - ``channel`` at all five corners (kvco row, last sign-off run): 429 to 547 MHz/V at 2440 MHz.
    * - 3
      - Kvco scales with the fine fraction of node capacitance across the corners
      - serious
@@ -74,7 +74,7 @@ Findings of the first review
      - Code 8 cannot sit at 2.44 GHz at tt; the centring budget was too large
      - moderate
      - Typical code and vc from the band plan
-     - ``lo@tt`` (lo_typical row) at code 6 and vc 0.43 V: 2442.4 MHz. The extracted core is not drawn yet.
+     - ``lo@tt`` (lo_typical row) at code 6 and vc 0.44 V: 2439.4 MHz. The extracted core is not drawn yet.
    * - 13
      - CI time over budget
      - serious
@@ -112,7 +112,7 @@ Cases of the second review
      - Duty and skew at the slow corners are measured far below 2.44 GHz
      - serious
      - ``lo`` uses the band plan's code and vc for each corner and fails when the frequency is outside 2400 to 2480 MHz
-     - ``lo`` at all five corners: 2440.1 (ss_hot) to 2443.3 MHz (ss_cold).
+     - ``lo`` at all five corners: 2439.4 (tt) to 2443.1 MHz (ff_cold).
    * - R5
      - The band search flags a usable end band as out of range
      - moderate
