@@ -9,59 +9,48 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
-def running_lo(wave_path, output):
-    """Rail, ring outputs and buffer outputs over the last three periods of a `lo` run."""
+def read_waves(wave_path, names):
     data = np.loadtxt(wave_path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 6:
-        sys.exit(f"{wave_path}: expected time, vrail, a3, b3, lo_p, lo_n")
-    time, rail, a3, b3, lo_p, lo_n = data[:, :6].T
-    window = time > time[-1] - 1.25e-9
-    t_ps = (time[window] - time[window][0]) * 1e12
+    if data.ndim != 2 or data.shape[1] < len(names) + 1:
+        sys.exit(f"{wave_path}: expected time, {', '.join(names)}")
+    return data[:, :len(names) + 1].T
 
+
+def three_panels(time, panels, xlabel, output, width=1.5):
+    """One panel a group of (label, trace) pairs, with its y label."""
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.2))
-    axes[0].plot(t_ps, rail[window] * 1e3)
-    axes[0].set_ylabel("vrail (mV)")
-    axes[1].plot(t_ps, a3[window], label="a3")
-    axes[1].plot(t_ps, b3[window], label="b3")
-    axes[1].set_ylabel("ring (V)")
-    axes[1].legend(loc="upper right", fontsize=8)
-    axes[2].plot(t_ps, lo_p[window], label="lo_p")
-    axes[2].plot(t_ps, lo_n[window], label="lo_n")
-    axes[2].set_ylabel("mixer gates (V)")
-    axes[2].set_xlabel("time (ps)")
-    axes[2].legend(loc="upper right", fontsize=8)
-    for axis in axes:
+    for axis, (ylabel, traces) in zip(axes, panels):
+        for label, trace in traces:
+            axis.plot(time, trace, lw=width, label=label)
+        axis.set_ylabel(ylabel)
+        if len(traces) > 1:
+            axis.legend(loc="lower right", fontsize=8)
         axis.grid(alpha=0.3)
+    axes[-1].set_xlabel(xlabel)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
+
+
+def running_lo(wave_path, output):
+    """Rail, ring outputs and buffer outputs over the last three periods of a `lo` run."""
+    time, rail, a3, b3, lo_p, lo_n = read_waves(wave_path, ["vrail", "a3", "b3", "lo_p", "lo_n"])
+    window = time > time[-1] - 1.25e-9
+    t_ps = (time[window] - time[window][0]) * 1e12
+    three_panels(t_ps, [
+        ("vrail (mV)", [("vrail", rail[window] * 1e3)]),
+        ("ring (V)", [("a3", a3[window]), ("b3", b3[window])]),
+        ("mixer gates (V)", [("lo_p", lo_p[window]), ("lo_n", lo_n[window])]),
+    ], "time (ps)", output)
 
 
 def startup(wave_path, output):
     """Rail, run, ring outputs and buffer outputs from a cold enable."""
-    data = np.loadtxt(wave_path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 7:
-        sys.exit(f"{wave_path}: expected time, vrail, run, a3, b3, lo_p, lo_n")
-    time, rail, run, a3, b3, lo_p, lo_n = data[:, :7].T
-    t_ns = time * 1e9
-
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.2))
-    axes[0].plot(t_ns, rail, label="vrail")
-    axes[0].plot(t_ns, run, label="run")
-    axes[0].set_ylabel("V")
-    axes[0].legend(loc="lower right", fontsize=8)
-    axes[1].plot(t_ns, a3, lw=0.6, label="a3")
-    axes[1].plot(t_ns, b3, lw=0.6, label="b3")
-    axes[1].set_ylabel("ring (V)")
-    axes[1].legend(loc="lower right", fontsize=8)
-    axes[2].plot(t_ns, lo_p, lw=0.6, label="lo_p")
-    axes[2].plot(t_ns, lo_n, lw=0.6, label="lo_n")
-    axes[2].set_ylabel("mixer gates (V)")
-    axes[2].set_xlabel("time (ns), en rises at 5 ns")
-    axes[2].legend(loc="lower right", fontsize=8)
-    for axis in axes:
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    time, rail, run, a3, b3, lo_p, lo_n = read_waves(wave_path, ["vrail", "run", "a3", "b3", "lo_p", "lo_n"])
+    three_panels(time * 1e9, [
+        ("V", [("vrail", rail), ("run", run)]),
+        ("ring (V)", [("a3", a3), ("b3", b3)]),
+        ("mixer gates (V)", [("lo_p", lo_p), ("lo_n", lo_n)]),
+    ], "time (ns), en rises at 5 ns", output, width=0.6)
 
 
 def tuning(logs, output):

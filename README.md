@@ -37,6 +37,8 @@ Figures are from one whole sign-off run, `signoff run signoff/cobring.toml`, on 
 | band_bench, band_reset | 0 failures, 0 unknown outputs | not built | | logic | pending |
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not built | | logic | pending |
 
+![whole LO running at tt: rail, ring outputs a3 and b3, mixer gates](doc/plots/lo_tt.png)
+
 The `lo` bench also runs at every corner with the corner's own band point (`signoff sim signoff/cobring.toml lo --corner C --samples 0`). There the LO ran at 2439.4 to 2443.1 MHz, with a nominal duty of 48.4% (ff_cold) to 50.5% (ss_hot) and skew under 0.05 deg. The sign-off run judges duty and skew at tt with mismatch only.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The run ends in SIGNOFF OPEN today, because the rows and parts in `signoff/pending` are not built or not met.

@@ -42,3 +42,4 @@ These were seen in the waveforms of the start-up bench at tt (`doc/plots/startup
 
 - **Rail overshoot after hand-over.** vrail reaches about 1.2 V when the start-up path lets go at 1.1 V, then overshoots to about 1.48 V near 65 ns and settles within 1% only after about 100 ns. The ring runs up to 15% fast meanwhile. The replica drive leaves the pass gate lower than the ring needs at a partial rail. Releasing the start-up path nearer 1.3 V or scaling the replica current to the ring's current at that rail are the candidate fixes.
 - **One output high before the ring runs.** The buffers are enabled with en, about 20 ns before the rail comes up, and their latch settles with lo_p high and lo_n low until the ring starts. The mixer sees one switch closed for that time.
+- **Rail offset after the pass device was widened.** The loop bench reads vrail 1.0 to 2.6 mV above 1.35 V over the corners (0.1 to 0.2%), against about 0.7 mV before. The 800 um pass device now runs at a Vsg of 0.42 to 0.75 V, further from the OTA mirror's own Vsg, so the 5T OTA carries a systematic offset. Resizing the mirror to the pass device's Vsg would remove it.
