@@ -25,9 +25,6 @@ CODE_MAX = 2 ** CODE_BITS - 1
 VC_TOLERANCE_MHZ = 2.0
 VC_RUNS = 4
 RAIL_V = 1.35
-
-# pass-device Vsg with the ring running at 2440 MHz (nominal, hot, cold), by the corner's supply
-RUNNING_VSG = {"ss": (0.67, 0.597, 0.746), "tt": (0.572, 0.572, 0.572), "ff": (0.49, 0.419, 0.566)}
 RUN_TIMEOUT_S = 900
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -186,12 +183,6 @@ def cover_margin(coverage):
         raise ChannelError("no codes for the coverage margin")
     best = max(sorted(coverage), key=lambda code: code_margin(*coverage[code]))
     return best, code_margin(*coverage[best])
-
-
-def running_vsg(corner_vdd):
-    process = "ss" if corner_vdd < 1.7 else "ff" if corner_vdd > 1.9 else "tt"
-    nominal, hot, cold = RUNNING_VSG[process]
-    return {"vsg_nominal": nominal, "vsg_hot": hot, "vsg_cold": cold}
 
 
 def swing_pct(swing_p_v, swing_n_v, vdd):
@@ -368,25 +359,18 @@ xload_n1 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 xload_n2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RUNNING STATE
-* the sides start in antiphase, and the pass gate at its running Vsg for the corner
-.param vsg_ic=0.685
-btemp celsius 0 v = temper
+* the sides start in antiphase, and the pass gate at the band plan's running Vsg for the corner
+.include {points}
+.param vsg_ic=0.572
 .ic v(xdut.xldo.gate)={{supply - vsg_ic}} v(xdut.vrail)={rail} v(xdut.xldo.fb)=0.9 v(xdut.run)={{supply}}
 + v(xdut.xcore.a1)=0 v(xdut.xcore.b1)={rail} v(xdut.xcore.a2)={rail} v(xdut.xcore.b2)=0
 + v(xdut.a3)=0.2 v(xdut.b3)=1.1
 
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}
-.save v(celsius) v(lo_p) v(lo_n)
+.save v(vsgs) v(lo_p) v(lo_n)
 .control
 op
-let celsius = v(celsius)
-let vsg = {vsg_nominal}
-if celsius > 30
-  let vsg = {vsg_hot}
-end
-if celsius < -10
-  let vsg = {vsg_cold}
-end
+let vsg = v(vsgs)
 alterparam vsg_ic=$&vsg
 reset
 set wr_singlescale
@@ -399,14 +383,13 @@ wrdata {data} v(lo_p) v(lo_n)
 
 
 class Simulator:
-    def __init__(self, directory, header, netlist, cells, ngspice, corner_vdd, settle, push_settle, periods, steps,
-                 log):
+    def __init__(self, directory, header, netlist, cells, points, ngspice, settle, push_settle, periods, steps, log):
         self.directory = directory
         self.header = header
         self.netlist = netlist
         self.cells = cells
         self.ngspice = ngspice
-        self.corner_vdd = corner_vdd
+        self.points = points
         self.settle = settle
         self.push_settle = push_settle
         self.periods = periods
@@ -425,8 +408,7 @@ class Simulator:
         return DECK.format(
             number=number, code=code, vc=vc, vdd=vdd, header=self.header, netlist=self.netlist,
             cells=self.cells, bands=bands, rail=RAIL_V, step=period / self.steps,
-            stop=(settle + self.periods + 2) * period, data=f"channel_{number:02d}.txt",
-            **running_vsg(self.corner_vdd))
+            stop=(settle + self.periods + 2) * period, data=f"channel_{number:02d}.txt", points=self.points)
 
     def run_once(self, code, vc, vdd, period, settle):
         self.runs += 1
@@ -508,6 +490,7 @@ def report(lines):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Band code, control voltage, gain, pushing and coverage at 2440 MHz.")
     parser.add_argument("--cells", default="cells", help="folder with cobring_core.spice and cobring_lo.spice")
+    parser.add_argument("--points", default="benches/band_points.spice", help="band points and running Vsg by corner")
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--settle-periods", type=int, default=60,
                         help="periods before a run measures, for vcg and the buffer bias to settle")
@@ -527,7 +510,8 @@ def main(argv=None):
         print(f"channel: signoff environment incomplete ({error})", file=sys.stderr)
         return 2
     cells = (ROOT / options.cells).resolve()
-    for path in (header, netlist, cells / "cobring_core.spice", cells / "cobring_lo.spice"):
+    points = (ROOT / options.points).resolve()
+    for path in (header, netlist, cells / "cobring_core.spice", cells / "cobring_lo.spice", points):
         if not path.is_file():
             print(f"channel: missing {path}", file=sys.stderr)
             return 2
@@ -539,7 +523,7 @@ def main(argv=None):
             log_file.flush()
 
         log(f"corner {corner} vdd {vdd} target {TARGET_MHZ} MHz cells {cells}")
-        simulator = Simulator(directory, header, netlist, cells, options.ngspice, vdd, options.settle_periods,
+        simulator = Simulator(directory, header, netlist, cells, points, options.ngspice, options.settle_periods,
                               options.push_settle_periods, options.measure_periods, options.steps_per_period, log)
         failure = None
         try:

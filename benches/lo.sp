@@ -33,7 +33,7 @@ xmn2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 + v(xdut.xcore.a1)=0 v(xdut.xcore.b1)=1.35 v(xdut.xcore.a2)=1.35 v(xdut.xcore.b2)=0 v(xdut.a3)=0.2 v(xdut.b3)=1.1
 
 .tran 1p 40n
-.save v(vsgs) v(lo_p) v(lo_n) i(vsup) v(xdut.vrail) v(xdut.a3) v(xdut.b3)
+.save v(vsgs) v(lo_p) v(lo_n) i(vsup)
 
 .control
 
@@ -73,9 +73,6 @@ let duty_n_pct = 100 * hn / 8 / period
 let skew_deg = 360 * sk / 8 / period
 meas tran isup avg i(vsup) from=$&tr0 to=$&tr8 > /dev/null
 let idd_ma = -1000 * isup
-meas tran railavg avg v(xdut.vrail) from=$&tr0 to=$&tr8 > /dev/null
-meas tran a3max max v(xdut.a3) from=$&tr0 to=$&tr8 > /dev/null
-meas tran a3min min v(xdut.a3) from=$&tr0 to=$&tr8 > /dev/null
 
 * duty and skew only count inside the channel
 if freq_mhz < 2400 | freq_mhz > 2480

@@ -4,20 +4,13 @@ noise: phase noise at 10 MHz offset, an estimate from .noise on one delay stage
 * .noise at its balanced point and turned into timing jitter by the jitter-per-stage method.
 * The rail is an ideal 1.35 V source here, so regulator noise is not counted.
 
-* BAND PLAN POINTS
-* The same points as benches/band_points.spice, which this deck cannot include because its vc carries a step.
-.param code_tt=6 vc_tt=0.44
-.param code_ss_hot=3 vc_ss_hot=0.48
-.param code_ss_cold=0 vc_ss_cold=0.37
-.param code_ff_hot=15 vc_ff_hot=0.34
-.param code_ff_cold=12 vc_ff_cold=0.35
+.include benches/band_points.spice
 .param dvc=0 vm=0.675
 
 * FIXTURES
 vr vrail 0 1.35
-* corner decoded from supply and temperature, since both ss and both ff corners share a supply
-bcode codes 0 v = vdd < 1.7 ? (temper > 30 ? code_ss_hot : code_ss_cold) : (vdd > 1.9 ? (temper > 30 ? code_ff_hot : code_ff_cold) : code_tt)
-bvc vcs 0 v = dvc + (vdd < 1.7 ? (temper > 30 ? vc_ss_hot : vc_ss_cold) : (vdd > 1.9 ? (temper > 30 ? vc_ff_hot : vc_ff_cold) : vc_tt))
+* vc steps by dvc for the tuning gain
+vdvc vcstep vcs dc {dvc}
 bl3 level3 0 v = 1.35 * floor(v(codes) / 8)
 bl2 level2 0 v = 1.35 * (floor(v(codes) / 4) - 2 * floor(v(codes) / 8))
 bl1 level1 0 v = 1.35 * (floor(v(codes) / 2) - 2 * floor(v(codes) / 4))
@@ -26,7 +19,7 @@ btemp kelvin 0 v = temper + 273.15
 
 * RUNNING RING
 * Gives the frequency, the edge rate at a ring node and the tuning gain.
-rvc vcs vc 1k
+rvc vcstep vc 1k
 cvc vc 0 20p
 .include cells/cobring_core.spice
 xcore vrail 0 vc level3 level2 level1 level0 vrail a3 b3 cobring_core
@@ -65,7 +58,7 @@ cwb outb 0 4f
 xcopy ma mb ma mb vcgn vrail 0 cobring_delay
 
 .ic v(xcore.a1)=0 v(xcore.b1)=1.35 v(xcore.a2)=1.35 v(xcore.b2)=0 v(a3)=0.2 v(b3)=1.1
-.save v(xcore.a1) v(xcore.b1) v(vc) v(vcs) v(xcore.vcg) v(ma) v(kelvin) i(vouta) v(sa) v(sb) onoise_spectrum inoise_spectrum onoise_total inoise_total
+.save v(xcore.a1) v(xcore.b1) v(vc) v(vcstep) v(xcore.vcg) v(ma) v(kelvin) i(vouta) v(sa) v(sb) onoise_spectrum inoise_spectrum onoise_total inoise_total
 
 .control
 * Values are carried between analyses as variables, because every analysis opens a new plot.
@@ -73,7 +66,7 @@ set offset = 10e6
 
 * OPERATING POINT
 op
-let current = (v(vcs) - v(vc)) / 1e3
+let current = (v(vcstep) - v(vc)) / 1e3
 let r1 = (v(vc) - v(xcore.vcg)) / current
 let r2 = v(xcore.vcg) / current
 let rthermal = 1/(1/(r1 + 1e3) + 1/r2)

@@ -19,7 +19,7 @@ xbdown nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, sets gm and so the crossover
 xinf mir fb tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt keeps 0.29 V on the tail at ss_cold, L = 4 halves the pair's gds for line regulation
 xinr gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xinf
-xmd mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ Vsg near the pass device's own
+xmd mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long L for matching; its Vsg no longer matches the 800 um pass device's, which leaves the rail 1 to 2.6 mV high
 xmo gate mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xmd
 xcomp vdd gate sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, with the pass device's own 2.4 pF it sets the dominant pole
 

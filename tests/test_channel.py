@@ -373,7 +373,13 @@ def test_script_fails_without_top(tmp_path):
     assert completed.stdout == ""
 
 
-def test_running_vsg_by_corner_supply():
-    assert channel.running_vsg(1.62) == {"vsg_nominal": 0.67, "vsg_hot": 0.597, "vsg_cold": 0.746}
-    assert channel.running_vsg(1.98)["vsg_cold"] == 0.566
-    assert channel.running_vsg(1.8)["vsg_hot"] == 0.572
+
+def test_script_fails_without_band_points(tmp_path):
+    completed = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "channel.py"), "--points", str(tmp_path / "absent.spice")],
+        cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(ROOT / "README.md"),
+                           SIGNOFF_NETLIST=str(ROOT / "README.md"), SIGNOFF_VDD="1.8"),
+        capture_output=True, text=True, timeout=60)
+    assert completed.returncode != 0
+    assert "absent.spice" in completed.stderr
+    assert completed.stdout == ""
