@@ -25,7 +25,13 @@ CODE_MAX = 2 ** CODE_BITS - 1
 VC_TOLERANCE_MHZ = 2.0
 VC_RUNS = 4
 RAIL_V = 1.35
+DIVIDER = 0.6  # vcg over vc in the core
 RUN_TIMEOUT_S = 900
+
+# SETTLING LIMITS
+FREQ_SETTLE_MHZ = 1.0
+RAIL_SETTLE_MV = 1.0
+PUSH_SETTLE_MHZ = 0.05  # the pushing limit is 1.5 MHz over the 50 mV step
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -42,11 +48,37 @@ class OutOfReach(ChannelError):
         self.coverage = coverage
 
 
+class NotSettled(ChannelError):
+    """A measured run whose windows still disagree; it carries the figure and its residues."""
+
+    def __init__(self, message, freq_mhz, freq_residue_mhz, rail_residue_mv):
+        super().__init__(message)
+        self.freq_mhz = freq_mhz
+        self.freq_residue_mhz = freq_residue_mhz
+        self.rail_residue_mv = rail_residue_mv
+
+
+class NoOscillation(ChannelError):
+    pass
+
+
 @dataclasses.dataclass
 class Measurement:
     freq_mhz: float
-    swing_p_v: float
-    swing_n_v: float
+    swing_p_v: float = 0.0
+    swing_n_v: float = 0.0
+    freq_residue_mhz: float = 0.0
+    rail_residue_mv: float = 0.0
+
+
+@dataclasses.dataclass
+class Push:
+    before_mhz: float
+    after_mhz: float
+    vdd_before: float
+    vdd_after: float
+    residue_mhz: float = 0.0  # the larger of the two windows' frequency change
+    rail_residue_mv: float = 0.0
 
 
 @dataclasses.dataclass
@@ -60,62 +92,37 @@ class Result:
     cover_margin_mhz: float
     cover_code: int
     coverage: dict  # code -> (f at VC_MIN, f at VC_MAX)
+    residues: dict  # figure -> (frequency residue in MHz, rail residue in mV)
 
 
-# WAVEFORM MEASUREMENTS
+# RUN OUTPUT
 
-def rising_crossings(times, values, threshold):
-    crossings = []
-    for k in range(1, len(times)):
-        v0, v1 = values[k - 1], values[k]
-        if v0 < threshold <= v1:
-            t0, t1 = times[k - 1], times[k]
-            crossings.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
-    return crossings
+RESULT_LINE = re.compile(r"^result (\w+) = (\S+)\s*$")
 
 
-def measure_window(times, values, threshold, start, periods):
-    """First `periods` whole periods after `start`, from rising crossings."""
-    crossings = [t for t in rising_crossings(times, values, threshold) if t >= start]
-    if len(crossings) < periods + 1:
-        raise ChannelError(f"{len(crossings)} rising crossings after {start:.4g} s, {periods + 1} needed")
-    first, last = crossings[0], crossings[periods]
-    return periods / (last - first), first, last
-
-
-def peak_to_peak(times, values, start, stop):
-    window = [v for t, v in zip(times, values) if start <= t <= stop]
-    if not window:
-        raise ChannelError("no samples in the swing window")
-    return max(window) - min(window)
-
-
-def parse_wrdata(text, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise ChannelError("empty waveform file")
-    header = [name.lower() for name in lines[0]]
-    wanted = ["time"] + [name.lower() for name in names]
-    if header != wanted:
-        raise ChannelError(f"waveform columns {header}, expected {wanted}")
-    columns = [[] for _ in wanted]
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(wanted):
-            raise ChannelError(f"waveform line {number} has {len(row)} fields")
+def parse_results(text):
+    """The `result NAME = VALUE` lines that a point deck echoes."""
+    values = {}
+    for line in text.splitlines():
+        match = RESULT_LINE.match(line.strip())
+        if not match:
+            continue
+        name, field = match.groups()
         try:
-            values = [float(field) for field in row]
+            value = float(field)
         except ValueError:
-            raise ChannelError(f"waveform line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ChannelError(f"waveform line {number} is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 3:
-        raise ChannelError("waveform has too few samples")
-    if any(b <= a for a, b in zip(columns[0], columns[0][1:])):
-        raise ChannelError("waveform time is not increasing")
-    return dict(zip(wanted, columns))
+            raise ChannelError(f"result {name} is not a number: {field}") from None
+        if not math.isfinite(value):
+            raise ChannelError(f"result {name} is not finite")
+        values[name] = value
+    return values
+
+
+def require(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ChannelError(f"run printed no {', '.join(missing)}")
+    return [values[name] for name in names]
 
 
 LOG_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", re.I)
@@ -127,15 +134,32 @@ def check_log(text):
             raise ChannelError(f"ngspice reported: {line.strip()}")
 
 
-def measure_waveform(text, vdd, start, periods):
-    waves = parse_wrdata(text, ["v(lo_p)", "v(lo_n)"])
-    times = waves["time"]
-    freq_hz, first, last = measure_window(times, waves["v(lo_p)"], vdd / 2, start, periods)
-    return Measurement(
-        freq_mhz=freq_hz / 1e6,
-        swing_p_v=peak_to_peak(times, waves["v(lo_p)"], first, last),
-        swing_n_v=peak_to_peak(times, waves["v(lo_n)"], first, last),
-    )
+def check_settled(freq_residue_mhz, rail_residue_mv, freq_limit_mhz=FREQ_SETTLE_MHZ, rail_limit_mv=RAIL_SETTLE_MV):
+    """Both windows of a measured run must agree in frequency and mean rail."""
+    if abs(freq_residue_mhz) > freq_limit_mhz or abs(rail_residue_mv) > rail_limit_mv:
+        raise ChannelError(f"not settled: frequency moved {freq_residue_mhz:.3f} MHz (limit {freq_limit_mhz:g}) and "
+                           f"rail {rail_residue_mv:.3f} mV (limit {rail_limit_mv:g}) between the windows")
+
+
+def push_result(values, vdd_before, vdd_after):
+    """Pushing from a run that steps the supply and steps it back, each part settled."""
+    parts = [("before", "before_mhz", "before_residue_mhz", "before_rail_residue_mv"),
+             ("after", "after_mhz", "after_residue_mhz", "after_rail_residue_mv"),
+             ("back", "freq_mhz", "freq_residue_mhz", "rail_residue_mv")]
+    measurements = []
+    for part, *names in parts:
+        freq, freq_residue, rail_residue = require(values, names)
+        try:
+            check_settled(freq_residue, rail_residue, PUSH_SETTLE_MHZ)
+        except ChannelError as error:
+            raise NotSettled(f"{part} the supply step, {error}", freq, freq_residue, rail_residue) from None
+        measurements.append(Measurement(freq, freq_residue_mhz=freq_residue, rail_residue_mv=rail_residue))
+    (settled,) = require(values, ["settled"])
+    if settled != 1:
+        raise ChannelError("the deck reports an unsettled run")
+    before, after, back = measurements
+    freq, rail = worst_residues(measurements)
+    return Push((before.freq_mhz + back.freq_mhz) / 2, after.freq_mhz, vdd_before, vdd_after, freq, rail)
 
 
 # TUNING ARITHMETIC
@@ -162,15 +186,17 @@ def kvco(f_minus_mhz, f_plus_mhz, step_v=VC_STEP):
     return (f_plus_mhz - f_minus_mhz) / (2 * step_v)
 
 
-def push_supplies(vdd):
-    """Supplies for pushing, stepped inward at the ends so both stay within the specified range."""
+def push_supply(vdd):
+    """Supply for the pushing step, 50 mV up, or down where that would leave the specified range."""
     if not SUPPLY_MIN - 1e-6 <= vdd <= SUPPLY_MAX + 1e-6:
         raise ChannelError(f"supply {vdd} V is outside {SUPPLY_MIN} to {SUPPLY_MAX} V")
-    return max(round(vdd - SUPPLY_STEP, 4), SUPPLY_MIN), min(round(vdd + SUPPLY_STEP, 4), SUPPLY_MAX)
+    if vdd + SUPPLY_STEP <= SUPPLY_MAX + 1e-6:
+        return round(vdd + SUPPLY_STEP, 4)
+    return round(vdd - SUPPLY_STEP, 4)
 
 
-def pushing(f_low_mhz, f_high_mhz, vdd_low, vdd_high):
-    return abs(f_high_mhz - f_low_mhz) / (vdd_high - vdd_low)
+def pushing(f_before_mhz, f_after_mhz, vdd_before, vdd_after):
+    return abs((f_after_mhz - f_before_mhz) / (vdd_after - vdd_before))
 
 
 def code_margin(f_vc_min_mhz, f_vc_max_mhz):
@@ -187,6 +213,13 @@ def cover_margin(coverage):
 
 def swing_pct(swing_p_v, swing_n_v, vdd):
     return 100 * min(swing_p_v, swing_n_v) / vdd
+
+
+def worst_residues(measurements):
+    """Largest frequency and rail residues, by magnitude with their signs, over some runs."""
+    freq = max((m.freq_residue_mhz for m in measurements), key=abs)
+    rail = max((m.rail_residue_mv for m in measurements), key=abs)
+    return freq, rail
 
 
 # TUNING SEQUENCE
@@ -279,15 +312,26 @@ class Memo:
                 if code_run == code and vdd_run == round(vdd, 4)}
 
 
-def tune(simulate, vdd, target_mhz=TARGET_MHZ, settled=None):
-    """The channel figures at one corner; simulate(code, vc, vdd) returns a Measurement.
+def settled_push(settled):
+    """Pushing from two separate settled runs, for simulators without a stepped supply."""
+    def push(code, vc, vdd_before, vdd_after):
+        before, after = settled(code, vc, vdd_before), settled(code, vc, vdd_after)
+        freq, rail = worst_residues([before, after])
+        return Push(before.freq_mhz, after.freq_mhz, vdd_before, vdd_after, freq, rail)
+    return push
 
-    Pushing compares two supplies, so its runs go through `settled`, which must let the
-    regulator reach its running point first. It defaults to `simulate`.
+
+def tune(coarse, vdd, target_mhz=TARGET_MHZ, settled=None, push=None):
+    """The channel figures at one corner.
+
+    coarse(code, vc, vdd) and settled(code, vc, vdd) return a Measurement. The search and the vc
+    solve use the coarse runs; every figure comes from settled runs, and pushing from
+    push(code, vc, vdd_before, vdd_after), which returns a Push.
     """
-    measure = Memo(simulate)
-    measure_settled = Memo(settled or simulate)
-    searched = band_search(measure, vdd, target_mhz)
+    search = Memo(coarse)
+    measure = Memo(settled or coarse)
+    push = push or settled_push(measure)
+    searched = band_search(search, vdd, target_mhz)
 
     # coverage of the searched code and its neighbours
     coverage = {}
@@ -300,25 +344,42 @@ def tune(simulate, vdd, target_mhz=TARGET_MHZ, settled=None):
         code = tuning_code(coverage, searched, target_mhz)
     except ChannelError as error:
         raise OutOfReach(f"{error}, best coverage margin {margin:.1f} MHz at code {cover_code}", coverage) from None
-    vc = solve_vc(measure, code, vdd, measure.known(code, vdd), target_mhz)
+    known = search.known(code, vdd) | measure.known(code, vdd)
+    vc = solve_vc(search, code, vdd, known, target_mhz)
     centre = measure(code, vc, vdd)
 
-    # gain, pushing and swing at the channel
-    gain = kvco(measure(code, vc - VC_STEP, vdd).freq_mhz, measure(code, vc + VC_STEP, vdd).freq_mhz)
-    vdd_low, vdd_high = push_supplies(vdd)
-    push = pushing(measure_settled(code, vc, vdd_low).freq_mhz, measure_settled(code, vc, vdd_high).freq_mhz,
-                   vdd_low, vdd_high)
+    # one secant step from the nearest other settled run where the settled run misses what the
+    # coarse runs found
+    if abs(centre.freq_mhz - target_mhz) > VC_TOLERANCE_MHZ:
+        others = {other: freq for other, freq in measure.known(code, vdd).items() if other != round(vc, 4)}
+        nearest = min(others, key=lambda other: abs(other - vc))
+        slope = (centre.freq_mhz - others[nearest]) / (vc - nearest)
+        if slope > 0:
+            vc = round(min(max(vc + (target_mhz - centre.freq_mhz) / slope, VC_MIN), VC_MAX), 4)
+            centre = measure(code, vc, vdd)
 
+    # gain, pushing and swing at the channel
+    minus, plus = measure(code, vc - VC_STEP, vdd), measure(code, vc + VC_STEP, vdd)
+    gain = kvco(minus.freq_mhz, plus.freq_mhz)
+    stepped = push(code, vc, vdd, push_supply(vdd))
+
+    cover_runs = [measure(code, vc_end, vdd) for code in coverage for vc_end in (VC_MIN, VC_MAX)]
     return Result(
         code=code,
         vc_v=vc,
         freq_mhz=centre.freq_mhz,
         kvco_mhz_per_v=gain,
-        pushing_mhz_per_v=push,
+        pushing_mhz_per_v=pushing(stepped.before_mhz, stepped.after_mhz, stepped.vdd_before, stepped.vdd_after),
         swing_pct=swing_pct(centre.swing_p_v, centre.swing_n_v, vdd),
         cover_margin_mhz=margin,
         cover_code=cover_code,
         coverage=coverage,
+        residues={
+            "centre": (centre.freq_residue_mhz, centre.rail_residue_mv),
+            "cover": worst_residues(cover_runs),
+            "kvco": worst_residues([minus, plus]),
+            "pushing": (stepped.residue_mhz, stepped.rail_residue_mv),
+        },
     )
 
 
@@ -330,25 +391,23 @@ set ngbehavior=hsa
 set numdgt=10
 """
 
-DECK = """* cobring channel run {number}: code {code}, vc {vc} V, vdd {vdd} V
+DECK = """* cobring channel run {number}: code {code}, vc {vc} V, vdd {vdd} V, {kind}
 .include {header}
 .include {netlist}
-.include {cells}/cobring_core.spice
 .include {cells}/cobring_lo.spice
 
 * SUPPLY AND INPUTS
-.param supply={vdd}
-vsupply vdd_source 0 {{supply}}
+vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.5
 vref_source vref_source 0 0.9
 rref vref_source vref 1k
 vvc vc_source 0 {vc}
 rvc vc_source vc 1k
 cvc vc 0 20p
-* en and the band bits are static for the whole run
-ven en_source 0 {{supply}}
+ven en_source 0 {vdd}
 ren en_source en 100
 {bands}
+
 * DUT AND MIXER LOAD
 xdut vdd 0 en vref vc band3 band2 band1 band0 lo_p lo_n cobring_lo
 vmix mix_source 0 0.6
@@ -358,65 +417,563 @@ xload_p2 mix lo_p mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 xload_n1 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xload_n2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* RUNNING STATE
-* the sides start in antiphase, and the pass gate at the band plan's running Vsg for the corner
-.include {points}
-.param vsg_ic=0.572
-.ic v(xdut.xldo.gate)={{supply - vsg_ic}} v(xdut.vrail)={rail} v(xdut.xldo.fb)=0.9 v(xdut.run)={{supply}}
-+ v(xdut.xcore.a1)=0 v(xdut.xcore.b1)={rail} v(xdut.xcore.a2)={rail} v(xdut.xcore.b2)=0
+* START STATE
+* The operating point holds the ring's nodes and draws another current, so the pass gate, the
+* rail, the tuning node and the buffer gates start where the settling passes put them.
+.param vsg_ic={vsg} vcg_ic={vcg} ga_ic={ga} gb_ic={gb} rail_ic={rail}
+.ic v(xdut.xldo.gate)={{{vdd} - vsg_ic}} v(xdut.vrail)={{rail_ic}} v(xdut.xldo.fb)={{rail_ic / 1.5}} v(xdut.run)={vdd}
++ v(xdut.xcore.a1)=0 v(xdut.xcore.b1)={{rail_ic}} v(xdut.xcore.a2)={{rail_ic}} v(xdut.xcore.b2)=0
 + v(xdut.a3)=0.2 v(xdut.b3)=1.1
++ v(xdut.xcore.vcg)={{vcg_ic}} v(xdut.xbuf.ga)={{ga_ic}} v(xdut.xbuf.gb)={{gb_ic}}
 
-.tran {step:.4g} {stop:.4g} 0 {step:.4g}
-.save v(vsgs) v(lo_p) v(lo_n)
+.save v(lo_p) v(lo_n) v(xdut.vrail) v(xdut.a3) v(xdut.xldo.gate) v(xdut.xcore.vcg) v(xdut.xbuf.ga) v(xdut.xbuf.gb)
+
 .control
-op
-let vsg = v(vsgs)
-alterparam vsg_ic=$&vsg
-reset
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {data} v(lo_p) v(lo_n)
+setplot const
+let vdd_before = {vdd}
+let vdd_after = {vdd_after}
+let measure = {measure}
+let vsg = {vsg}
+let vcg = {vcg}
+let ga = {ga}
+let gb = {gb}
+let rail = {rail}
+let long_stop = {long_stop}
+let pass_max = {pass_max}
+let pass_step = {pass_step}
+let pass_stop = {pass_stop}
+let step = {step}
+let skip = {skip}
+let periods = {periods}
+let extend_max = {extend_max}
+let freq_limit = {freq_limit}
+let push_limit = {push_limit}
+let rail_limit = {rail_limit}
+{control}
 .endc
 .end
 """
 
+# The passes hold the rail at its start with a secant on the pass gate's Vsg, and the tuning node
+# and the buffer gates get a secant on their own drift. The first run of a bench follows its
+# passes with one long coarse pass, which lets the regulator find its own rail, because its
+# offset puts the rail a few mV from 1.35 V and the loop needs tens of ns to get there.
+CONTROL = """
+let mid = 0.675
+let rail_tolerance = 0.3m
+let drift_tolerance = 0.05m  $ V/ns of the tuning node
+let buffer_tolerance = 1m    $ V/ns of the buffer gates
+let simulations = 0
+let f_coarse = -1
+let passes = 0
+let converged = 0
+let error_a = 0
+let vsg_a = 0
+let drift_a = 0
+let vcg_a = 0
+let drift_ga_a = 0
+let ga_a = 0
+let drift_gb_a = 0
+let gb_a = 0
+let t1 = -1
+let t2 = -1
+let tb = -1
+let tc = -1
+let half = 0
+let edge_b = 0
+let edge_c = 0
+let r1 = 0
+let r2 = 0
+let g1 = 0
+let g2 = 0
+let c1 = 0
+let c2 = 0
+let a1 = 0
+let a2 = 0
+let b1 = 0
+let b2 = 0
+let span = 1
+let dev = 0
+let drift = 0
+let drift_ga = 0
+let drift_gb = 0
+let vsg_b = 0
+let vcg_b = 0
+let ga_b = 0
+let gb_b = 0
+let late = 0
+let round = 0
+let rounds = 1
+let th = vdd_before / 2
+let periods_run = 0
+let stop_at = 0
+let tmax = 0
+let extended = 0
+let settled = 0
+let first = 0
+let middle = 0
+let ta = -1
+let f1 = -1
+let f2 = -1
+let freq_residue = 0
+let rail_residue = 0
+let swing_p = 0
+let swing_n = 0
+let high_p = 0
+let low_p = 0
+let high_n = 0
+let low_n = 0
+let f_before = -1
+let before_residue = 0
+let before_rail_residue = 0
+let before_rail = 0
+let f_after = -1
+let after_residue = 0
+let after_rail_residue = 0
+let after_rail = 0
+let w1 = -1
+let w2 = -1
+let agree = 0
+let needed = 1
+let last_freq_residue = 0
+let last_rail_residue = 0
+let limit = freq_limit
+let stage = 0
+let stages = 1
+let t_step = 0
+let k = 0
+
+* SETTLING PASSES
+if long_stop > 0
+  let rounds = 2
+end
+while round < rounds
+let passes = 0
+let converged = 0
+while passes < pass_max
+  alterparam vsg_ic = $&vsg
+  alterparam vcg_ic = $&vcg
+  alterparam ga_ic = $&ga
+  alterparam gb_ic = $&gb
+  alterparam rail_ic = $&rail
+  reset
+  tran $&pass_step $&pass_stop 0 $&pass_step
+  let simulations = simulations + 1
+  let passes = passes + 1
+
+  * whole ring periods from 2 ns on, in two equal windows
+  let t1 = -1
+  let t2 = -1
+  let tb = -1
+  let tc = -1
+  meas tran t1 when v(xdut.a3)=$&mid rise=1 td=2n > /dev/null
+  meas tran t2 when v(xdut.a3)=$&mid rise=2 td=2n > /dev/null
+  if t1 < 0 | t2 <= t1
+    echo "channel: the ring does not run"
+    echo "result running = 0"
+    quit 0
+  end
+  let half = floor((pass_stop - t1 - 0.2n) / (2 * (t2 - t1)))
+  if half < 1
+    echo "channel: the ring runs too slowly for a settling pass"
+    echo "result running = 0"
+    quit 0
+  end
+  let edge_b = half + 1
+  let edge_c = 2 * half + 1
+  meas tran tb when v(xdut.a3)=$&mid rise=$&edge_b td=2n > /dev/null
+  meas tran tc when v(xdut.a3)=$&mid rise=$&edge_c td=2n > /dev/null
+  if tb <= t1 | tc <= tb
+    echo "channel: the ring's period changed too much within a settling pass"
+    quit 1
+  end
+  let f_coarse = 1e-6 * 2 * half / (tc - t1)
+  let r1 = -1k
+  let g1 = -1k
+  let g2 = -1k
+  let c1 = -1k
+  let c2 = -1k
+  let a1 = -1k
+  let a2 = -1k
+  let b1 = -1k
+  let b2 = -1k
+  meas tran r1 avg v(xdut.vrail) from=$&t1 to=$&tc > /dev/null
+  meas tran g1 avg v(xdut.xldo.gate) from=$&t1 to=$&tb > /dev/null
+  meas tran g2 avg v(xdut.xldo.gate) from=$&tb to=$&tc > /dev/null
+  meas tran c1 avg v(xdut.xcore.vcg) from=$&t1 to=$&tb > /dev/null
+  meas tran c2 avg v(xdut.xcore.vcg) from=$&tb to=$&tc > /dev/null
+  meas tran a1 avg v(xdut.xbuf.ga) from=$&t1 to=$&tb > /dev/null
+  meas tran a2 avg v(xdut.xbuf.ga) from=$&tb to=$&tc > /dev/null
+  meas tran b1 avg v(xdut.xbuf.gb) from=$&t1 to=$&tb > /dev/null
+  meas tran b2 avg v(xdut.xbuf.gb) from=$&tb to=$&tc > /dev/null
+  if r1 < -1 | g1 < -1 | g2 < -1 | c1 < -1 | c2 < -1 | a1 < -1 | a2 < -1 | b1 < -1 | b2 < -1
+    echo "channel: a settling pass lost a measure"
+    quit 1
+  end
+  let span = 1e9 * (tc - t1) / 2
+  let dev = r1 - rail
+  let drift = (c2 - c1) / span
+  let drift_ga = (a2 - a1) / span
+  let drift_gb = (b2 - b1) / span
+  echo "channel: pass $&passes vsg $&vsg rail $&rail vcg $&vcg ga $&ga gb $&gb: rail error $&dev V, drift of vcg $&drift, ga $&drift_ga, gb $&drift_gb V/ns, $&f_coarse MHz"
+  if abs(dev) < rail_tolerance & abs(drift) < drift_tolerance & abs(drift_ga) < buffer_tolerance & abs(drift_gb) < buffer_tolerance
+    let converged = 1
+    break
+  end
+  if passes >= pass_max
+    break
+  end
+
+  * next start
+  let vsg_b = vsg
+  let vcg_b = vcg
+  let ga_b = ga
+  let gb_b = gb
+  if passes = 1
+    let vsg = vsg - dev
+    let vcg = vcg + 20 * drift
+    let ga = ga + 4 * drift_ga
+    let gb = gb + 4 * drift_gb
+  else
+    if abs(dev - error_a) > 1u
+      let vsg = vsg_b - dev * (vsg_b - vsg_a) / (dev - error_a)
+    end
+    if abs(drift - drift_a) > 0.1u
+      let vcg = vcg_b - drift * (vcg_b - vcg_a) / (drift - drift_a)
+    end
+    if abs(drift_ga - drift_ga_a) > 1u
+      let ga = ga_b - drift_ga * (ga_b - ga_a) / (drift_ga - drift_ga_a)
+    end
+    if abs(drift_gb - drift_gb_a) > 1u
+      let gb = gb_b - drift_gb * (gb_b - gb_a) / (drift_gb - drift_gb_a)
+    end
+  end
+  let vsg_a = vsg_b
+  let error_a = dev
+  let vcg_a = vcg_b
+  let drift_a = drift
+  let ga_a = ga_b
+  let gb_a = gb_b
+  let drift_ga_a = drift_ga
+  let drift_gb_a = drift_gb
+
+  * a secant across two nearly equal drifts can throw a node far off, so no node moves more than 0.1 V
+  if abs(vcg - vcg_b) > 0.1
+    let vcg = vcg_b + 0.1 * (vcg - vcg_b) / abs(vcg - vcg_b)
+  end
+  if abs(ga - ga_b) > 0.1
+    let ga = ga_b + 0.1 * (ga - ga_b) / abs(ga - ga_b)
+  end
+  if abs(gb - gb_b) > 0.1
+    let gb = gb_b + 0.1 * (gb - gb_b) / abs(gb - gb_b)
+  end
+  if vsg < 0.2
+    let vsg = 0.2
+  end
+  if vsg > 1.2
+    let vsg = 1.2
+  end
+  if vcg < 0
+    let vcg = 0
+  end
+  if vcg > 1.2
+    let vcg = 1.2
+  end
+end
+* long pass, then the passes again at its rail
+if round = 0 & rounds = 2
+  alterparam vsg_ic = $&vsg
+  alterparam vcg_ic = $&vcg
+  alterparam ga_ic = $&ga
+  alterparam gb_ic = $&gb
+  alterparam rail_ic = $&rail
+  reset
+  tran $&pass_step $&long_stop 0 $&pass_step
+  let simulations = simulations + 1
+  let late = long_stop - 2n
+  let r2 = -1
+  let g2 = -1
+  let c2 = -1
+  let a2 = -1
+  let b2 = -1
+  meas tran r2 avg v(xdut.vrail) from=$&late to=$&long_stop > /dev/null
+  meas tran g2 avg v(xdut.xldo.gate) from=$&late to=$&long_stop > /dev/null
+  meas tran c2 avg v(xdut.xcore.vcg) from=$&late to=$&long_stop > /dev/null
+  meas tran a2 avg v(xdut.xbuf.ga) from=$&late to=$&long_stop > /dev/null
+  meas tran b2 avg v(xdut.xbuf.gb) from=$&late to=$&long_stop > /dev/null
+  if r2 < 0 | g2 < 0 | c2 < 0 | a2 < 0 | b2 < 0
+    echo "channel: the long pass lost a measure"
+    quit 1
+  end
+  let r1 = -1
+  let late = long_stop - 6n
+  let tc = long_stop - 4n
+  meas tran r1 avg v(xdut.vrail) from=$&late to=$&tc > /dev/null
+  let dev = 1e3 * (r2 - r1)
+  echo "channel: long pass ends with rail $&r2 V, moving $&dev mV in 4 ns"
+  let vsg = vdd_before - g2
+  let rail = r2
+end
+let round = round + 1
+end
+echo "result running = 1"
+echo "result f_coarse = $&f_coarse"
+echo "result converged = $&converged"
+echo "result passes = $&passes"
+
+* MEASURED RUN
+* Two windows of rising edges of lo_p after the skip, extended one window at a time while
+* frequency or rail still moves between them. A pushing run then steps the supply, and steps it
+* back, and does the same after each step. The mean of the first and last frequency cancels a
+* slow drift that the windows cannot see. The regulator rings after each step, and two windows
+* can agree at a turn of that ringing, so a pushing run needs two agreeing checks in a row.
+if vdd_after > 0
+  let stages = 3
+  let limit = push_limit
+  let needed = 2
+end
+if measure = 1
+  alterparam vsg_ic = $&vsg
+  alterparam vcg_ic = $&vcg
+  alterparam ga_ic = $&ga
+  alterparam gb_ic = $&gb
+  alterparam rail_ic = $&rail
+  reset
+  let periods_run = skip + 2 * periods
+  let stop_at = (periods_run + 2) / (f_coarse * 1e6) + 2n
+  let tmax = stages * (skip + (2 + extend_max) * periods + 4) / (f_coarse * 1e6) + 4n
+  stop when time > $&stop_at
+  tran $&step $&tmax 0 $&step
+  let simulations = simulations + 1
+  while stage < stages
+    let extended = 0
+    let settled = 0
+    let agree = 0
+    let last_freq_residue = 0
+    let last_rail_residue = 0
+    while extended <= extend_max
+      let first = periods_run - 2 * periods
+      let middle = periods_run - periods
+      let ta = -1
+      let tb = -1
+      let tc = -1
+      meas tran ta when v(lo_p)=$&th rise=$&first td=$&t_step > /dev/null
+      meas tran tb when v(lo_p)=$&th rise=$&middle td=$&t_step > /dev/null
+      meas tran tc when v(lo_p)=$&th rise=$&periods_run td=$&t_step > /dev/null
+      let w1 = -1
+      let w2 = -1
+      if ta > t_step & tb > ta & tc > tb
+        * meas keeps about six digits, which is 0.1 ps at 100 ns, so the windows are measured as
+        * durations and not as differences of edge times
+        meas tran w1 trig v(lo_p) val=$&th rise=$&first td=$&t_step targ v(lo_p) val=$&th rise=$&middle td=$&t_step > /dev/null
+        meas tran w2 trig v(lo_p) val=$&th rise=$&middle td=$&t_step targ v(lo_p) val=$&th rise=$&periods_run td=$&t_step > /dev/null
+      end
+      if ta > t_step & tb > ta & tc > tb & w1 > 0 & w2 > 0
+        let f1 = 1e-6 * periods / w1
+        let f2 = 1e-6 * periods / w2
+        let r1 = -1
+        let r2 = -1
+        meas tran r1 avg v(xdut.vrail) from=$&ta to=$&tb > /dev/null
+        meas tran r2 avg v(xdut.vrail) from=$&tb to=$&tc > /dev/null
+        if r1 < 0 | r2 < 0
+          echo "channel: lost the rail in the measured windows"
+          quit 1
+        end
+        let freq_residue = f2 - f1
+        let rail_residue = 1e3 * (r2 - r1)
+        if abs(freq_residue) <= limit & abs(rail_residue) <= rail_limit
+          let agree = agree + 1
+          if agree >= needed
+            if abs(last_freq_residue) > abs(freq_residue)
+              let freq_residue = last_freq_residue
+            end
+            if abs(last_rail_residue) > abs(rail_residue)
+              let rail_residue = last_rail_residue
+            end
+            let settled = 1
+            break
+          end
+          let last_freq_residue = freq_residue
+          let last_rail_residue = rail_residue
+        else
+          let agree = 0
+          let last_freq_residue = 0
+          let last_rail_residue = 0
+        end
+        echo "channel: not settled after $&periods_run periods (frequency $&freq_residue MHz, rail $&rail_residue mV)"
+      else
+        echo "channel: lo_p has fewer than $&periods_run rising edges"
+      end
+      let extended = extended + 1
+      if extended > extend_max
+        break
+      end
+      let periods_run = periods_run + periods
+      let stop_at = stop_at + periods * 1e-6 / f_coarse
+      delete all
+      stop when time > $&stop_at
+      resume
+    end
+    if stage = 0 & stages = 3
+      let f_before = f2
+      let before_residue = freq_residue
+      let before_rail_residue = rail_residue
+      let before_rail = r2
+    end
+    if stage = 1
+      let f_after = f2
+      let after_residue = freq_residue
+      let after_rail_residue = rail_residue
+      let after_rail = r2
+    end
+    if settled = 1 & stage < stages - 1
+      * the supply steps after the settled windows, and the logic inputs follow it
+      let t_step = tc
+      if stage = 0
+{step_alters}        let th = vdd_after / 2
+      else
+{back_alters}        let th = vdd_before / 2
+      end
+      let periods_run = skip + 2 * periods
+      let stop_at = tc + (periods_run + 2) / (f_coarse * 1e6)
+      delete all
+      stop when time > $&stop_at
+      resume
+    end
+    if settled = 0
+      let stage = stages
+    end
+    let stage = stage + 1
+  end
+  delete all
+
+  * swing over the last window
+  let high_p = -1k
+  let low_p = -1k
+  let high_n = -1k
+  let low_n = -1k
+  meas tran high_p max v(lo_p) from=$&tb to=$&tc > /dev/null
+  meas tran low_p min v(lo_p) from=$&tb to=$&tc > /dev/null
+  meas tran high_n max v(lo_n) from=$&tb to=$&tc > /dev/null
+  meas tran low_n min v(lo_n) from=$&tb to=$&tc > /dev/null
+  if high_p < -1 | low_p < -1 | high_n < -1 | low_n < -1
+    echo "channel: lost the swing of lo_p or lo_n"
+    quit 1
+  end
+  let swing_p = high_p - low_p
+  let swing_n = high_n - low_n
+  echo "result settled = $&settled"
+  echo "result freq_mhz = $&f2"
+  echo "result freq_residue_mhz = $&freq_residue"
+  echo "result rail_residue_mv = $&rail_residue"
+  echo "result swing_p_v = $&swing_p"
+  echo "result swing_n_v = $&swing_n"
+  echo "result periods_run = $&periods_run"
+  if stages = 3
+    echo "result before_mhz = $&f_before"
+    echo "result before_residue_mhz = $&before_residue"
+    echo "result before_rail_residue_mv = $&before_rail_residue"
+    echo "result before_rail_v = $&before_rail"
+    echo "result after_mhz = $&f_after"
+    echo "result after_residue_mhz = $&after_residue"
+    echo "result after_rail_residue_mv = $&after_rail_residue"
+    echo "result after_rail_v = $&after_rail"
+  end
+end
+
+* STATE FOR THE NEXT RUN
+* A settled run at one supply hands on its last window's rail and gate. The other nodes keep
+* their starts from the passes, because the ring's first edges kick them away from their means.
+if measure = 1 & settled = 1 & stages = 1
+  let g2 = -1
+  meas tran g2 avg v(xdut.xldo.gate) from=$&tb to=$&tc > /dev/null
+  if g2 > 0
+    let vsg = vdd_before - g2
+    let rail = r2
+  end
+end
+echo "result vsg = $&vsg"
+echo "result vcg = $&vcg"
+echo "result ga = $&ga"
+echo "result gb = $&gb"
+echo "result rail = $&rail"
+echo "result simulations = $&simulations"
+"""
+
+
+@dataclasses.dataclass
+class State:
+    """Where the next run starts: pass-gate Vsg, tuning node, buffer gates and rail."""
+    vsg: float = 0.6
+    vcg: float = 0.21
+    ga: float = 0.6
+    gb: float = 1.17
+    rail: float = RAIL_V
+    vc: float = VC_SEARCH
+
+
+@dataclasses.dataclass
+class Timing:
+    pass_max: int = 8
+    pass_step_s: float = 4e-12
+    pass_stop_s: float = 6.5e-9
+    steps_per_period: int = 100
+    skip: int = 16
+    periods: int = 12
+    push_periods: int = 32
+    extend_max: int = 8
+    push_extend_max: int = 16
+    long_stop_s: float = 40e-9
+
 
 class Simulator:
-    def __init__(self, directory, header, netlist, cells, points, ngspice, settle, push_settle, periods, steps, log):
+    def __init__(self, directory, header, netlist, cells, ngspice, timing, log):
         self.directory = directory
         self.header = header
         self.netlist = netlist
         self.cells = cells
         self.ngspice = ngspice
-        self.points = points
-        self.settle = settle
-        self.push_settle = push_settle
-        self.periods = periods
-        self.steps = steps
+        self.timing = timing
         self.log = log
+        self.state = State()
         self.runs = 0
+        self.simulations = 0
         self.cpu_s = 0.0
         self.last_freq_mhz = TARGET_MHZ
+        self.long_first = True
         (directory / ".spiceinit").write_text(SPICEINIT)
 
-    def deck(self, number, code, vc, vdd, period, settle):
+    def deck(self, number, code, vc, vdd, kind, vdd_after=0.0):
+        timing = self.timing
+        state = self.state
+        vcg = max(state.vcg + DIVIDER * (vc - state.vc), 0.0)
         bands = "\n".join(
-            f"vband{bit}_source band{bit}_source 0 {{supply*{(code >> bit) & 1}}}\n"
+            f"vband{bit}_source band{bit}_source 0 {vdd * ((code >> bit) & 1):.4g}\n"
             f"rband{bit} band{bit}_source band{bit} 100"
             for bit in reversed(range(CODE_BITS)))
+        alters = "".join(f"        alter ven dc = {vdd_after:.4g}\n" if bit < 0 else
+                         f"        alter vband{bit}_source dc = {vdd_after:.4g}\n"
+                         for bit in [-1] + [bit for bit in range(CODE_BITS) if (code >> bit) & 1])
+        alters = f"        alter vsupply dc = {vdd_after:.4g}\n" + alters
+        back = alters.replace(f"dc = {vdd_after:.4g}", f"dc = {vdd:.4g}")
+        periods = timing.push_periods if vdd_after else timing.periods
         return DECK.format(
-            number=number, code=code, vc=vc, vdd=vdd, header=self.header, netlist=self.netlist,
-            cells=self.cells, bands=bands, rail=RAIL_V, step=period / self.steps,
-            stop=(settle + self.periods + 2) * period, data=f"channel_{number:02d}.txt", points=self.points)
+            number=number, code=code, vc=f"{vc:.4f}", vdd=f"{vdd:.4g}", kind=kind, header=self.header,
+            netlist=self.netlist, cells=self.cells, bands=bands, vdd_after=f"{vdd_after:.4g}",
+            measure=0 if kind == "coarse" else 1, vsg=f"{state.vsg:.6f}", vcg=f"{vcg:.6f}", ga=f"{state.ga:.6f}",
+            gb=f"{state.gb:.6f}", rail=f"{state.rail:.6f}", long_stop=f"{timing.long_stop_s if self.long_first else 0:.4g}", pass_max=timing.pass_max,
+            pass_step=f"{timing.pass_step_s:.4g}", pass_stop=f"{timing.pass_stop_s:.4g}",
+            step=f"{1e-6 / self.last_freq_mhz / timing.steps_per_period:.4g}", skip=timing.skip, periods=periods,
+            extend_max=timing.push_extend_max if vdd_after else timing.extend_max,
+            freq_limit=f"{FREQ_SETTLE_MHZ:g}", push_limit=f"{PUSH_SETTLE_MHZ:g}", rail_limit=f"{RAIL_SETTLE_MV:g}",
+            control=CONTROL.format(step_alters=alters, back_alters=back))
 
-    def run_once(self, code, vc, vdd, period, settle):
+    def run_once(self, code, vc, vdd, kind, vdd_after=0.0):
         self.runs += 1
         number = self.runs
         deck = self.directory / f"channel_{number:02d}.sp"
         log = self.directory / f"channel_{number:02d}.log"
-        data = self.directory / f"channel_{number:02d}.txt"
-        deck.write_text(self.deck(number, code, vc, vdd, period, settle))
+        deck.write_text(self.deck(number, code, vc, vdd, kind, vdd_after))
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
@@ -429,38 +986,64 @@ class Simulator:
         cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         self.cpu_s += cpu
 
+        text = log.read_text(errors="replace")
         if completed.returncode != 0:
             raise ChannelError(f"run {number}: ngspice exit status {completed.returncode}")
-        check_log(log.read_text(errors="replace"))
-        if not data.exists():
-            raise ChannelError(f"run {number}: no waveform file")
-        return number, data.read_text(errors="replace"), cpu
+        check_log(text)
+        values = parse_results(text)
+        (running,) = require(values, ["running"])
+        if running != 1:
+            raise NoOscillation(f"run {number}: the ring does not run at code {code}, vc {vc:.4f} V, vdd {vdd:.3f} V")
+        vsg, vcg, ga, gb, rail, simulations = require(values, ["vsg", "vcg", "ga", "gb", "rail", "simulations"])
+        self.state = State(vsg, vcg, ga, gb, rail, vc)
+        self.long_first = False
+        self.simulations += int(simulations)
+        return number, values, cpu
+
+    def coarse(self, code, vc, vdd):
+        number, values, cpu = self.run_once(code, vc, vdd, "coarse")
+        freq, passes, converged = require(values, ["f_coarse", "passes", "converged"])
+        self.last_freq_mhz = freq
+        self.log(f"run {number:2d} code {code:2d} vc {vc:.4f} vdd {vdd:.3f} coarse f {freq:9.2f} MHz "
+                 f"passes {passes:.0f} converged {converged:.0f} cpu {cpu:6.1f} s")
+        return Measurement(freq)
+
+    def measured(self, number, values, limit_mhz):
+        freq, freq_residue, rail_residue, swing_p, swing_n, settled = require(
+            values, ["freq_mhz", "freq_residue_mhz", "rail_residue_mv", "swing_p_v", "swing_n_v", "settled"])
+        try:
+            check_settled(freq_residue, rail_residue, limit_mhz)
+        except ChannelError as error:
+            raise NotSettled(f"run {number}: {error}", freq, freq_residue, rail_residue) from None
+        if settled != 1:
+            raise ChannelError(f"run {number}: the deck reports an unsettled run")
+        return Measurement(freq, swing_p, swing_n, freq_residue, rail_residue)
 
     def settled(self, code, vc, vdd):
-        return self(code, vc, vdd, settle=self.push_settle)
-
-    def __call__(self, code, vc, vdd, settle=None):
-        settle = settle or self.settle
-
-        # size the run from the last frequency seen, and once more from this run's own if it fell short
-        period = 1.2e-6 / self.last_freq_mhz
-        for attempt in range(2):
-            number, text, cpu = self.run_once(code, vc, vdd, period, settle)
-            try:
-                result = measure_waveform(text, vdd, settle * period, self.periods)
-                break
-            except ChannelError as error:
-                waves = parse_wrdata(text, ["v(lo_p)", "v(lo_n)"])
-                crossings = rising_crossings(waves["time"], waves["v(lo_p)"], vdd / 2)
-                self.log(f"run {number:2d} code {code:2d} vc {vc:.4f} vdd {vdd:.3f} short: {error}")
-                if attempt or len(crossings) < 3:
-                    raise ChannelError(f"run {number}: {error}") from None
-                period = 1.1 * (crossings[-1] - crossings[1]) / (len(crossings) - 2)
+        number, values, cpu = self.run_once(code, vc, vdd, "settled")
+        try:
+            result = self.measured(number, values, FREQ_SETTLE_MHZ)
+        finally:
+            self.log(f"run {number:2d} code {code:2d} vc {vc:.4f} vdd {vdd:.3f} settled "
+                     f"f {values.get('freq_mhz', -1):9.2f} MHz residues {values.get('freq_residue_mhz', 0):+.3f} MHz "
+                     f"{values.get('rail_residue_mv', 0):+.3f} mV periods {values.get('periods_run', 0):.0f} "
+                     f"swing {values.get('swing_p_v', 0):.3f} {values.get('swing_n_v', 0):.3f} V cpu {cpu:6.1f} s")
         self.last_freq_mhz = result.freq_mhz
-        self.log(f"run {number:2d} code {code:2d} vc {vc:.4f} vdd {vdd:.3f} settle {settle:3d} "
-                 f"f {result.freq_mhz:9.2f} MHz swing {result.swing_p_v:.3f} {result.swing_n_v:.3f} V "
-                 f"cpu {cpu:6.1f} s")
         return result
+
+    def push(self, code, vc, vdd_before, vdd_after):
+        number, values, cpu = self.run_once(code, vc, vdd_before, "pushing", vdd_after)
+        self.log(f"run {number:2d} code {code:2d} vc {vc:.4f} vdd {vdd_before:.3f} to {vdd_after:.3f} and back "
+                 f"f {values.get('before_mhz', -1):9.3f} {values.get('after_mhz', -1):9.3f} "
+                 f"{values.get('freq_mhz', -1):9.3f} MHz residues {values.get('before_residue_mhz', 0):+.4f} "
+                 f"{values.get('after_residue_mhz', 0):+.4f} {values.get('freq_residue_mhz', 0):+.4f} MHz "
+                 f"rail {values.get('before_rail_v', 0):.5f} {values.get('after_rail_v', 0):.5f} V "
+                 f"periods {values.get('periods_run', 0):.0f} cpu {cpu:6.1f} s")
+        try:
+            return push_result(values, vdd_before, vdd_after)
+        except NotSettled as error:
+            raise NotSettled(f"run {number}: {error}", error.freq_mhz, error.freq_residue_mhz,
+                             error.rail_residue_mv) from None
 
 
 def coverage_figures(coverage):
@@ -472,6 +1055,14 @@ def coverage_figures(coverage):
     return lines
 
 
+def residue_figures(residues):
+    lines = []
+    for figure, (freq, rail) in residues.items():
+        lines.append((f"{figure}_freq_residue_mhz", f"{freq:.4f}"))
+        lines.append((f"{figure}_rail_residue_mv", f"{rail:.4f}"))
+    return lines
+
+
 def figures(result):
     return [
         ("code", f"{result.code}"),
@@ -480,7 +1071,7 @@ def figures(result):
         ("kvco_mhz_per_v", f"{result.kvco_mhz_per_v:.1f}"),
         ("pushing_mhz_per_v", f"{result.pushing_mhz_per_v:.2f}"),
         ("swing_pct", f"{result.swing_pct:.2f}"),
-    ] + coverage_figures(result.coverage)
+    ] + coverage_figures(result.coverage) + residue_figures(result.residues)
 
 
 def report(lines):
@@ -489,15 +1080,11 @@ def report(lines):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Band code, control voltage, gain, pushing and coverage at 2440 MHz.")
-    parser.add_argument("--cells", default="cells", help="folder with cobring_core.spice and cobring_lo.spice")
-    parser.add_argument("--points", default="benches/band_points.spice", help="band points and running Vsg by corner")
+    parser.add_argument("--cells", default="cells", help="folder with cobring_lo.spice")
     parser.add_argument("--ngspice", default="ngspice")
-    parser.add_argument("--settle-periods", type=int, default=60,
-                        help="periods before a run measures, for vcg and the buffer bias to settle")
-    parser.add_argument("--push-settle-periods", type=int, default=100,
-                        help="periods before the pushing runs measure, so that the regulator has settled")
-    parser.add_argument("--measure-periods", type=int, default=10)
-    parser.add_argument("--steps-per-period", type=int, default=100)
+    parser.add_argument("--pass-max", type=int, default=Timing.pass_max, help="settling passes before a run")
+    parser.add_argument("--measure-periods", type=int, default=Timing.periods, help="periods in each window")
+    parser.add_argument("--steps-per-period", type=int, default=Timing.steps_per_period)
     options = parser.parse_args(argv)
 
     try:
@@ -510,11 +1097,12 @@ def main(argv=None):
         print(f"channel: signoff environment incomplete ({error})", file=sys.stderr)
         return 2
     cells = (ROOT / options.cells).resolve()
-    points = (ROOT / options.points).resolve()
-    for path in (header, netlist, cells / "cobring_core.spice", cells / "cobring_lo.spice", points):
+    for path in (header, netlist, cells / "cobring_lo.spice"):
         if not path.is_file():
             print(f"channel: missing {path}", file=sys.stderr)
             return 2
+    timing = Timing(pass_max=options.pass_max, periods=options.measure_periods,
+                    steps_per_period=options.steps_per_period)
 
     log_path = directory / "channel.log"
     with open(log_path, "w") as log_file:
@@ -523,20 +1111,31 @@ def main(argv=None):
             log_file.flush()
 
         log(f"corner {corner} vdd {vdd} target {TARGET_MHZ} MHz cells {cells}")
-        simulator = Simulator(directory, header, netlist, cells, points, options.ngspice, options.settle_periods,
-                              options.push_settle_periods, options.measure_periods, options.steps_per_period, log)
+        simulator = Simulator(directory, header, netlist, cells, options.ngspice, timing, log)
         failure = None
+        stopped = False
         try:
-            lines = figures(tune(simulator, vdd, settled=simulator.settled))
+            lines = figures(tune(simulator.coarse, vdd, settled=simulator.settled, push=simulator.push))
         except OutOfReach as error:
             # print the coverage figures, and still fail because the channel figures are missing
             lines = coverage_figures(error.coverage)
+            failure = str(error)
+        except NoOscillation as error:
+            # a measured failure: the swing figure fails its row, and the run itself is sound
+            lines = [("swing_pct", "0.00")]
+            failure = str(error)
+            stopped = True
+        except NotSettled as error:
+            lines = [("unsettled_freq_mhz", f"{error.freq_mhz:.3f}"),
+                     ("unsettled_freq_residue_mhz", f"{error.freq_residue_mhz:.4f}"),
+                     ("unsettled_rail_residue_mv", f"{error.rail_residue_mv:.4f}")]
             failure = str(error)
         except ChannelError as error:
             log(f"failed: {error}")
             print(f"channel: {error}", file=sys.stderr)
             return 1
-        lines += [("simulations", f"{simulator.runs}"), ("cpu_s", f"{simulator.cpu_s:.0f}")]
+        lines += [("simulations", f"{simulator.simulations}"), ("runs", f"{simulator.runs}"),
+                  ("cpu_s", f"{simulator.cpu_s:.0f}")]
         text = report(lines)
         log(text.rstrip())
         if failure:
@@ -545,7 +1144,7 @@ def main(argv=None):
     sys.stdout.write(text)
     if failure:
         print(f"channel: {failure}", file=sys.stderr)
-        return 1
+        return 0 if stopped else 1
     return 0
 
 

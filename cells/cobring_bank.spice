@@ -21,6 +21,9 @@ xh2 p2 band2 vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1
 
 * BIT 3
 * Only bit 3 carries fine segments, because a segment's junction loads the node at every code.
+* The segment gate g3 follows vcg only while bit 3 is set and sits at vrail otherwise. With the
+* plate open the segment swings with the node, and a switch left on then loads it through its
+* channel, which made bit 3 worth less than bits 0 to 2 together.
 xc3a node p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3b node p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3c node p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -29,10 +32,12 @@ xc3e node p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3f node p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3g node p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3h node p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xf3a node vcg f3a vrail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58   ; fine segment, a quarter of the bit
+xf3a node g3 f3a vrail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58   ; fine segment, a quarter of the bit
 xcf3a f3a p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xf3b node vcg f3b vrail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xf3b node g3 f3b vrail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xcf3b f3b p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs3 p3 band3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xh3 p3 band3 vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg3n g3 band3 vcg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; lvt passes vcg up to 0.72 V with vrail on the gate
+xg3p g3 band3 vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; turns the segments off while bit 3 is clear
 .ends cobring_bank

@@ -1,3 +1,6 @@
+.include cobring_delay.spice
+.include cobring_bank.spice
+
 .subckt cobring_core vrail vss vc band3 band2 band1 band0 run a3 b3
 
 * RING
@@ -47,12 +50,4 @@ xha a1 runb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xhb b1 run vrail vrail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xda b1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; dummies give a1 and b1 equal junction loads
 xdb a1 vrail vrail vrail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* WIRE ESTIMATES
-cwa1 a1 vss 4f
-cwb1 b1 vss 4f
-cwa2 a2 vss 4f
-cwb2 b2 vss 4f
-cwa3 a3 vss 6f
-cwb3 b3 vss 6f
 .ends cobring_core

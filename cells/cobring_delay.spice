@@ -1,14 +1,14 @@
 .subckt cobring_delay ina inb outa outb vcg vrail vss
 
 * INVERTERS
-xna outa ina vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 ad=3.92 as=3.92 pd=27.58 ps=27.58   ; lvt, because a regular-Vt ring ran under 2.6 GHz at ss_cold with no bank; W sets the edge rate at about 1.2 mA a cell
-xnb outb inb vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 ad=3.92 as=3.92 pd=27.58 ps=27.58
-xpa outa ina vrail vrail sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; p/n 2.7 was fastest in the ratio sweep
+xna outa ina vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; lvt, because a regular-Vt ring ran under 2.6 GHz at ss_cold with no bank; 16 um rather than 13.5 wins back part of what the drawn wiring costs at the fast end
+xnb outb inb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpa outa ina vrail vrail sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; from the schematic ratio sweep (p/n 2.7 there); the drawn core took its extra width in the NMOS
 xpb outb inb vrail vrail sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * CROSS-COUPLED PAIR
-xxa outa outb vrail vrail sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; a quarter of the inverter NMOS, so no stage latches at ss_hot
-xxb outb outa vrail vrail sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xxa outa outb vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; small, so no stage latches at ss_hot; each um of it costs the drawn core about 1% at code 0
+xxb outb outa vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FINE TUNING
 xta outa vcg ta vrail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; lvt keeps the switch live over the vcg window; W sets how far the plate follows the node at 2.44 GHz

@@ -13,105 +13,43 @@ import channel  # noqa: E402
 from channel import ChannelError, Measurement  # noqa: E402
 
 
-def square_wave(period, duty, high, stop, step, delay=0.0, edge=20e-12):
-    """Trapezoid wave sampled at a step that is not a divisor of the period."""
-    times, values = [], []
-    t = 0.0
-    while t <= stop:
-        phase = (t - delay) % period
-        if phase < edge:
-            value = high * phase / edge
-        elif phase < duty * period:
-            value = high
-        elif phase < duty * period + edge:
-            value = high * (1 - (phase - duty * period) / edge)
-        else:
-            value = 0.0
-        times.append(t)
-        values.append(value)
-        t += step
-    return times, values
-
-
-def linear_table(base=3000.0, step=60.0, gain=400.0, push=20.0, swing_p=1.0, swing_n=1.0):
+def linear_table(base=3000.0, step=60.0, gain=400.0, push=20.0, swing_p=1.0, swing_n=1.0, residue=0.0):
     runs = []
 
     def simulate(code, vc, vdd):
         runs.append((code, vc, vdd))
         freq = base - step * code + gain * (vc - channel.VC_SEARCH) + push * (vdd - 1.8)
-        return Measurement(freq, swing_p * vdd, swing_n * vdd)
+        return Measurement(freq, swing_p * vdd, swing_n * vdd, residue * (1 + vc), -residue)
 
     simulate.runs = runs
     return simulate
 
 
-# WAVEFORM
+# RUN OUTPUT
 
-def test_frequency_of_square_wave():
-    times, values = square_wave(400e-12, 0.5, 1.8, 12e-9, 3.7e-12)
-    freq, first, last = channel.measure_window(times, values, 0.9, 2e-9, 10)
-    assert freq == pytest.approx(2.5e9, rel=1e-4)
-    assert last - first == pytest.approx(4e-9, rel=1e-4)
-
-
-def test_rising_edges_not_falling():
-    # a 30% duty wave delayed by 100 ps rises at 100 ps + k 400 ps and falls 120 ps later
-    times, values = square_wave(400e-12, 0.3, 1.8, 5e-9, 1e-12, delay=100e-12)
-    crossings = channel.rising_crossings(times, values, 0.9)
-    assert crossings[0] == pytest.approx(110e-12, abs=0.5e-12)
-    assert crossings[1] - crossings[0] == pytest.approx(400e-12, abs=0.5e-12)
-    freq, first, _ = channel.measure_window(times, values, 0.9, 1e-9, 5)
-    assert first == pytest.approx(1.31e-9, abs=0.5e-12)
-    assert freq == pytest.approx(2.5e9, rel=1e-4)
+def test_parse_results():
+    values = channel.parse_results((CASES / "channel_results.log").read_text())
+    assert values["freq_mhz"] == pytest.approx(2438.76)
+    assert values["freq_residue_mhz"] == pytest.approx(-0.335)
+    assert values["rail_residue_mv"] == pytest.approx(0.048)
+    assert values["running"] == 1
+    # echoed lines and measures that are not results are left out
+    assert "t1" not in values and "pass" not in values
 
 
-def test_too_few_periods_fail():
-    times, values = square_wave(400e-12, 0.5, 1.8, 5e-9, 2e-12)
+@pytest.mark.parametrize("case", ["channel_results_garbled.log", "channel_results_nan.log"])
+def test_bad_results_fail(case):
     with pytest.raises(ChannelError):
-        channel.measure_window(times, values, 0.9, 2e-9, 10)
+        channel.parse_results((CASES / case).read_text())
 
 
-def test_flat_wave_fails():
-    times = [k * 1e-12 for k in range(1000)]
+def test_missing_result_fails():
+    values = channel.parse_results((CASES / "channel_results.log").read_text())
+    assert channel.require(values, ["freq_mhz", "running"]) == [pytest.approx(2438.76), 1]
+    with pytest.raises(ChannelError, match="before_mhz"):
+        channel.require(values, ["freq_mhz", "before_mhz"])
     with pytest.raises(ChannelError):
-        channel.measure_window(times, [1.8] * 1000, 0.9, 0.0, 10)
-
-
-def test_peak_to_peak_window():
-    times, values = square_wave(400e-12, 0.5, 1.8, 4e-9, 2e-12)
-    assert channel.peak_to_peak(times, values, 1e-9, 2e-9) == pytest.approx(1.8)
-    with pytest.raises(ChannelError):
-        channel.peak_to_peak(times, values, 5e-9, 6e-9)
-
-
-def test_swing_takes_smaller_output():
-    assert channel.swing_pct(1.70, 1.62, 1.8) == pytest.approx(90.0)
-    assert channel.swing_pct(1.62, 1.70, 1.8) == pytest.approx(90.0)
-
-
-# NGSPICE OUTPUT
-
-def test_parse_wrdata():
-    text = " time v(lo_p) v(lo_n)\n 0 0.1 1.7\n 1e-12 0.2 1.6\n 2e-12 0.3 1.5\n"
-    waves = channel.parse_wrdata(text, ["v(lo_p)", "v(lo_n)"])
-    assert waves["time"] == [0.0, 1e-12, 2e-12]
-    assert waves["v(lo_p)"] == [0.1, 0.2, 0.3]
-    assert waves["v(lo_n)"] == [1.7, 1.6, 1.5]
-
-
-@pytest.mark.parametrize("case", [
-    "channel_empty.txt", "channel_garbled.txt", "channel_short_row.txt", "channel_nan.txt",
-    "channel_one_column.txt",
-])
-def test_bad_wrdata_fails(case):
-    with pytest.raises(ChannelError):
-        channel.parse_wrdata((CASES / case).read_text(), ["v(lo_p)", "v(lo_n)"])
-
-
-def test_time_must_increase():
-    text = " time v(lo_p) v(lo_n)\n 0 0.1 1.7\n 2e-12 0.2 1.6\n 1e-12 0.3 1.5\n"
-    with pytest.raises(ChannelError):
-        channel.parse_wrdata(text, ["v(lo_p)", "v(lo_n)"])
+        channel.require(channel.parse_results(""), ["freq_mhz"])
 
 
 def test_log_errors():
@@ -120,6 +58,60 @@ def test_log_errors():
     with pytest.raises(ChannelError):
         channel.check_log("Circuit: x\nError: no such vector v(lo_p)\n")
     channel.check_log("Circuit: x\nNo. of Data Rows : 2008\n")
+
+
+# SETTLING
+
+def test_settled_within_limits():
+    channel.check_settled(0.9, 0.9)
+    channel.check_settled(-0.9, -0.9)
+    channel.check_settled(0.04, 0.5, channel.PUSH_SETTLE_MHZ)
+
+
+@pytest.mark.parametrize("freq, rail", [(1.1, 0.0), (-1.1, 0.0), (0.0, 1.2), (0.0, -1.2)])
+def test_unsettled_fails_with_residues(freq, rail):
+    with pytest.raises(ChannelError, match="not settled") as caught:
+        channel.check_settled(freq, rail)
+    assert f"{freq:.3f}" in str(caught.value) and f"{rail:.3f}" in str(caught.value)
+
+
+def test_pushing_limit_is_tighter():
+    # 0.3 MHz passes an ordinary figure but not a pushing window
+    channel.check_settled(0.3, 0.1)
+    with pytest.raises(ChannelError):
+        channel.check_settled(0.3, 0.1, channel.PUSH_SETTLE_MHZ)
+    with pytest.raises(ChannelError):
+        channel.check_settled(-0.06, 0.1, channel.PUSH_SETTLE_MHZ)
+
+
+PUSH_RESULTS = {"before_mhz": 2440.0, "before_residue_mhz": 0.02, "before_rail_residue_mv": 0.01,
+                "after_mhz": 2441.2, "after_residue_mhz": -0.04, "after_rail_residue_mv": 0.02,
+                "freq_mhz": 2440.4, "freq_residue_mhz": 0.01, "rail_residue_mv": -0.03, "settled": 1}
+
+
+def test_push_result_cancels_drift():
+    # 0.4 MHz of drift between the first and last part: the step is 1.2 - 0.2 = 1.0 MHz
+    push = channel.push_result(PUSH_RESULTS, 1.8, 1.85)
+    assert channel.pushing(push.before_mhz, push.after_mhz, push.vdd_before, push.vdd_after) == pytest.approx(20.0)
+    assert (push.residue_mhz, push.rail_residue_mv) == (-0.04, -0.03)
+
+
+@pytest.mark.parametrize("name", ["before_residue_mhz", "after_residue_mhz", "freq_residue_mhz"])
+def test_push_result_fails_on_any_unsettled_part(name):
+    with pytest.raises(channel.NotSettled, match="not settled") as caught:
+        channel.push_result(PUSH_RESULTS | {name: 0.06}, 1.8, 1.85)
+    assert caught.value.freq_residue_mhz == 0.06
+    with pytest.raises(ChannelError):
+        channel.push_result({key: value for key, value in PUSH_RESULTS.items() if key != name}, 1.8, 1.85)
+    with pytest.raises(ChannelError):
+        channel.push_result(PUSH_RESULTS | {"settled": 0}, 1.8, 1.85)
+
+
+def test_worst_residues_in_both_orders():
+    small = Measurement(2440.0, freq_residue_mhz=0.2, rail_residue_mv=-0.5)
+    large = Measurement(2440.0, freq_residue_mhz=-0.7, rail_residue_mv=0.1)
+    assert channel.worst_residues([small, large]) == (-0.7, -0.5)
+    assert channel.worst_residues([large, small]) == (-0.7, -0.5)
 
 
 # TUNING ARITHMETIC
@@ -145,17 +137,21 @@ def test_secant_step():
     assert channel.secant_step(0.1, 2300.0, 1.2, 2740.0) == pytest.approx(0.45)
 
 
-def test_push_supplies():
-    assert channel.push_supplies(1.62) == (1.62, 1.67)
-    assert channel.push_supplies(1.8) == (1.75, 1.85)
-    assert channel.push_supplies(1.98) == (1.93, 1.98)
+def test_push_supply_steps_inward():
+    assert channel.push_supply(1.62) == 1.67
+    assert channel.push_supply(1.8) == 1.85
+    assert channel.push_supply(1.98) == 1.93
     with pytest.raises(ChannelError):
-        channel.push_supplies(2.1)
+        channel.push_supply(2.1)
+    with pytest.raises(ChannelError):
+        channel.push_supply(1.5)
 
 
 def test_pushing_magnitude():
-    assert channel.pushing(2440.0, 2441.0, 1.75, 1.85) == pytest.approx(10.0)
-    assert channel.pushing(2441.0, 2440.0, 1.75, 1.85) == pytest.approx(10.0)
+    assert channel.pushing(2440.0, 2441.0, 1.8, 1.85) == pytest.approx(20.0)
+    assert channel.pushing(2441.0, 2440.0, 1.8, 1.85) == pytest.approx(20.0)
+    # a step down with the frequency falling is positive pushing of the same size
+    assert channel.pushing(2441.0, 2440.0, 1.98, 1.93) == pytest.approx(20.0)
 
 
 def test_code_margin():
@@ -183,9 +179,10 @@ def test_cover_margin_negative_when_none_covers():
 def test_tune_linear_table():
     # 3000 - 60 code + 400 (vc - 0.35) + 20 (vdd - 1.8) MHz: the search ends at code 9 (2460 MHz),
     # and code 10 covers the channel best, reaching 2440 MHz at 0.45 V
-    simulate = linear_table(swing_p=0.97, swing_n=0.93)
+    coarse = linear_table()
+    settled = linear_table(swing_p=0.97, swing_n=0.93)
     assert channel.band_search(channel.Memo(linear_table()), 1.8) == 9
-    result = channel.tune(simulate, 1.8)
+    result = channel.tune(coarse, 1.8, settled=settled)
     assert result.code == 10
     assert result.vc_v == pytest.approx(0.45, abs=1e-4)
     assert result.freq_mhz == pytest.approx(2440.0, abs=channel.VC_TOLERANCE_MHZ)
@@ -198,24 +195,76 @@ def test_tune_linear_table():
         8: pytest.approx((2420.0, 2860.0)), 9: pytest.approx((2360.0, 2800.0)), 10: pytest.approx((2300.0, 2740.0))}
     assert result.cover_code == 10
     assert result.cover_margin_mhz == pytest.approx(100.0)
-    assert 12 <= len(simulate.runs) <= 17
-    assert len(set(simulate.runs)) == len(simulate.runs)
+    assert 4 <= len(coarse.runs) <= 7
+    assert 10 <= len(settled.runs) <= 12
+    for table in (coarse, settled):
+        assert len(set(table.runs)) == len(table.runs)
+
+
+def test_figures_come_from_settled_runs():
+    # the coarse runs read 30 MHz low, so the vc solve lands near 0.52 V, about 30 MHz high in the
+    # settled runs, and one secant step from the settled run at 0.1 V brings it back to 0.45 V
+    coarse = linear_table(base=2970.0)
+    settled = linear_table(residue=0.1)
+    result = channel.tune(coarse, 1.8, settled=settled)
+    assert result.code == 10
+    first_centre = [vc for code, vc, _ in settled.runs if code == 10 and 0.5 < vc < 0.53]
+    assert len(first_centre) == 1
+    assert result.vc_v == pytest.approx(0.45, abs=1e-3)
+    assert result.freq_mhz == pytest.approx(2440.0, abs=0.5)
+    assert result.coverage[10] == pytest.approx((2300.0, 2740.0))
+    assert result.cover_margin_mhz == pytest.approx(100.0)
+
+    # residues of the coverage runs are largest at vc 1.2 V, 0.1 (1 + 1.2) MHz
+    assert result.residues["cover"] == pytest.approx((0.22, -0.1))
+    assert result.residues["centre"][0] == pytest.approx(0.1 * (1 + result.vc_v))
+
+
+def test_centre_step_uses_local_slope():
+    # 400 MHz/V up to 0.5 V and 50 MHz/V above, 60 MHz a code, coarse runs 10 MHz low. Code 9
+    # covers best (2360 to 2555 MHz), its coarse solve lands at 0.325 V for 2450 MHz settled, and
+    # the secant from the settled run at 0.1 V steps to 0.3 V. The mean slope over 0.1 to 1.2 V
+    # (177 MHz/V) would step to 0.268 V and 2427 MHz.
+    def settled_mhz(code, vc):
+        return 2300.0 + 400.0 * (min(vc, 0.5) - 0.1) + 50.0 * max(vc - 0.5, 0.0) - 60.0 * (code - 10)
+
+    def coarse(code, vc, vdd):
+        return Measurement(settled_mhz(code, vc) - 10.0)
+
+    runs = []
+
+    def settled(code, vc, vdd):
+        runs.append(vc)
+        return Measurement(settled_mhz(code, vc), vdd, vdd)
+
+    result = channel.tune(coarse, 1.8, settled=settled)
+    assert any(abs(vc - 0.325) < 0.005 for vc in runs)
+    assert result.code == 9
+    assert result.cover_margin_mhz == pytest.approx(40.0)
+    assert result.vc_v == pytest.approx(0.3, abs=2e-3)
+    assert result.freq_mhz == pytest.approx(2440.0, abs=0.5)
 
 
 def test_tune_pushing_at_low_supply():
-    simulate = linear_table(push=-25.0)
-    result = channel.tune(simulate, 1.62)
+    settled = linear_table(push=-25.0)
+    result = channel.tune(linear_table(), 1.62, settled=settled)
     assert result.pushing_mhz_per_v == pytest.approx(25.0)
-    assert {vdd for _, _, vdd in simulate.runs} == {1.62, 1.67}
+    assert {vdd for _, _, vdd in settled.runs} == {1.62, 1.67}
 
 
-def test_pushing_comes_from_settled_runs():
-    quick = linear_table(push=80.0)
-    settled = linear_table(push=-12.0)
-    result = channel.tune(quick, 1.8, settled=settled)
+def test_pushing_comes_from_stepped_run():
+    steps = []
+
+    def push(code, vc, vdd_before, vdd_after):
+        steps.append((code, vdd_before, vdd_after))
+        return channel.Push(2440.0, 2439.4, vdd_before, vdd_after, 0.03, -0.01)
+
+    settled = linear_table(push=80.0)
+    result = channel.tune(linear_table(), 1.98, settled=settled, push=push)
+    assert steps == [(10, 1.98, 1.93)]
     assert result.pushing_mhz_per_v == pytest.approx(12.0)
-    assert {vdd for _, _, vdd in settled.runs} == {1.75, 1.85}
-    assert all(vdd == 1.8 for _, _, vdd in quick.runs)
+    assert result.residues["pushing"] == (0.03, -0.01)
+    assert all(vdd == 1.98 for _, _, vdd in settled.runs)
 
 
 def test_search_keeps_nearer_neighbour():
@@ -311,7 +360,6 @@ def run_script(tmp_path, mode, extra_environment=None):
     netlist.write_text("* cells\n")
     cells = tmp_path / "top"
     cells.mkdir(exist_ok=True)
-    (cells / "cobring_core.spice").write_text("* core\n")
     (cells / "cobring_lo.spice").write_text("* top\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt",
@@ -323,34 +371,85 @@ def run_script(tmp_path, mode, extra_environment=None):
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
 
 
+def figures_of(completed):
+    return dict(line.split(" = ") for line in completed.stdout.splitlines())
+
+
 def test_script_figures(tmp_path):
     completed = run_script(tmp_path, "good")
     assert completed.returncode == 0, completed.stderr
-    figures = dict(line.split(" = ") for line in completed.stdout.splitlines())
+    figures = figures_of(completed)
     assert int(figures["code"]) == 10
     assert float(figures["vc_v"]) == pytest.approx(0.45, abs=1e-3)
     assert float(figures["freq_mhz"]) == pytest.approx(2440.0, abs=channel.VC_TOLERANCE_MHZ)
     assert float(figures["kvco_mhz_per_v"]) == pytest.approx(400.0, rel=2e-3)
-    assert float(figures["pushing_mhz_per_v"]) == pytest.approx(20.0, rel=0.05)
+    assert float(figures["pushing_mhz_per_v"]) == pytest.approx(20.0, rel=1e-3)
     assert float(figures["swing_pct"]) == pytest.approx(95.0, abs=0.1)
     assert float(figures["cover_margin_mhz"]) == pytest.approx(100.0, abs=0.5)
     assert int(figures["cover_code"]) == 10
-    assert 12 <= int(figures["simulations"]) <= 17
-    assert (tmp_path / "channel.log").read_text().count(" f ") == int(figures["simulations"])
+    assert float(figures["pushing_freq_residue_mhz"]) == pytest.approx(0.03)
+    assert float(figures["pushing_rail_residue_mv"]) == pytest.approx(0.02)
+    assert float(figures["cover_freq_residue_mhz"]) == pytest.approx(0.01)
+    runs = int(figures["runs"])
+    assert 14 <= runs <= 19
+    assert int(figures["simulations"]) == 3 * runs
+    assert (tmp_path / "channel.log").read_text().count(" f ") == runs
+
+    # one run steps the supply, and it alone carries the stepped value
+    decks = [path.read_text() for path in sorted(tmp_path.glob("channel_*.sp"))]
+    stepped = [deck for deck in decks if "let vdd_after = 1.85" in deck]
+    assert len(stepped) == 1
+    assert all("let vdd_after = 0" in deck for deck in decks if deck not in stepped)
 
 
-@pytest.mark.parametrize("mode", ["exit", "error", "missing", "empty", "garbled"])
+def test_pushing_deck_steps_supply_and_logic_inputs(tmp_path):
+    simulator = channel.Simulator(tmp_path, tmp_path / "h", tmp_path / "n", tmp_path, "ngspice", channel.Timing(),
+                                  print)
+    deck = simulator.deck(1, 10, 0.45, 1.8, "pushing", 1.85)
+    alters = [line.strip() for line in deck.splitlines() if line.strip().startswith("alter ")][:4]
+    # code 10 sets bits 3 and 1
+    assert alters == ["alter vsupply dc = 1.85", "alter ven dc = 1.85", "alter vband1_source dc = 1.85",
+                      "alter vband3_source dc = 1.85"]
+    assert "vband3_source band3_source 0 1.8\n" in deck
+    assert "vband2_source band2_source 0 0\n" in deck
+    # the step back restores every one of them
+    assert deck.count("alter vsupply dc = 1.8\n") == 1 and deck.count("alter vband3_source dc = 1.8\n") == 1
+    # only the first run of a bench has the long pass
+    assert "let long_stop = 4e-08" in deck
+    simulator.long_first = False
+    assert "let long_stop = 0\n" in simulator.deck(2, 10, 0.45, 1.8, "coarse")
+
+
+@pytest.mark.parametrize("mode", ["exit", "error", "missing", "garbled"])
 def test_script_fails_on_bad_output(tmp_path, mode):
     completed = run_script(tmp_path, mode)
     assert completed.returncode != 0
     assert "=" not in completed.stdout
 
 
+def test_script_unsettled_fails_with_residues(tmp_path):
+    completed = run_script(tmp_path, "unsettled")
+    assert completed.returncode != 0
+    figures = figures_of(completed)
+    assert "kvco_mhz_per_v" not in figures and "cover_margin_mhz" not in figures
+    assert float(figures["unsettled_freq_residue_mhz"]) == pytest.approx(2.5)
+    assert "not settled" in completed.stderr
+
+
+def test_script_without_oscillation_prints_no_swing(tmp_path):
+    completed = run_script(tmp_path, "noring")
+    assert completed.returncode == 0
+    figures = figures_of(completed)
+    assert float(figures["swing_pct"]) == 0
+    assert "kvco_mhz_per_v" not in figures
+    assert "does not run" in completed.stderr
+
+
 def test_script_out_of_reach_prints_coverage(tmp_path):
     # 950 MHz slower than the table: code 0 spans 1950 to 2390 MHz, code 1 1890 to 2330 MHz
     completed = run_script(tmp_path, "slow")
     assert completed.returncode != 0
-    figures = dict(line.split(" = ") for line in completed.stdout.splitlines())
+    figures = figures_of(completed)
     assert "kvco_mhz_per_v" not in figures
     assert int(figures["cover_code"]) == 0
     assert float(figures["cover_margin_mhz"]) == pytest.approx(-90.0, abs=0.5)
@@ -370,16 +469,4 @@ def test_script_fails_without_top(tmp_path):
                            SIGNOFF_NETLIST=str(tmp_path), SIGNOFF_VDD="1.8"),
         capture_output=True, text=True, timeout=60)
     assert completed.returncode != 0
-    assert completed.stdout == ""
-
-
-
-def test_script_fails_without_band_points(tmp_path):
-    completed = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "channel.py"), "--points", str(tmp_path / "absent.spice")],
-        cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(ROOT / "README.md"),
-                           SIGNOFF_NETLIST=str(ROOT / "README.md"), SIGNOFF_VDD="1.8"),
-        capture_output=True, text=True, timeout=60)
-    assert completed.returncode != 0
-    assert "absent.spice" in completed.stderr
     assert completed.stdout == ""
