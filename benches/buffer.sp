@@ -24,12 +24,12 @@ xmp2 mix lo_p mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 xmn1 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.ic v(ina)={icin} v(inb)={icin} v(xbuf.bias)={icbias} v(xbuf.ga)={icbias} v(xbuf.gb)={icbias}
-.save v(vsupply) v(lo_p) v(lo_n) v(ina) i(vsup) i(vsa) v(xbuf.bias)
+.ic v(ina)={icin} v(inb)={icin} v(xbuf.ga)={icbias} v(xbuf.gb)={icbias}
+.save v(vsupply) v(lo_p) v(lo_n) v(ina) i(vsup) i(vsa) v(xbuf.ga)
 
 .control
 let period = 409.8e-12
-let tstop = 40*period
+let tstop = 80*period
 
 * RUNNING, TWO INPUT DUTIES
 * skew_deg compares the lo_n rising edge with half a period after the lo_p rising edge.
@@ -41,47 +41,76 @@ foreach d 0.5 0.46
   tran 1p $&tstop
   let supply = v(vsupply)[0]
   let level = 0.5*supply
-  let t0 = tstop - 11*period
-  let highp = 0
-  let highn = 0
-  let span = 0
-  let skew = 0
-  let edgeskew = 0
-  let k = 1
-  dowhile k <= 10
-    let trp = -1
-    let trp2 = -1
-    let tfp = -1
-    let trn = -1
-    let tfn = -1
-    let tfn0 = -1
-    meas tran trp when v(lo_p)=$&level rise=$&k td=$&t0
-    let kk = k + 1
-    meas tran trp2 when v(lo_p)=$&level rise=$&kk td=$&t0
-    meas tran tfp when v(lo_p)=$&level fall=1 td=$&trp
-    meas tran trn when v(lo_n)=$&level rise=1 td=$&trp
-    meas tran tfn when v(lo_n)=$&level fall=1 td=$&trn
-    let tq = trp - 0.25*period
-    meas tran tfn0 when v(lo_n)=$&level fall=1 td=$&tq
-    if trp < 0 or trp2 < 0 or tfp < 0 or trn < 0 or tfn < 0 or tfn0 < 0
-      echo "error: an output edge is missing in period $&k"
-      quit 1
+  * Ten periods ending one period before the stop, and the ten before them for the settling check.
+  let window = 0
+  let dutyp_early = -1
+  while window < 2
+    let t0 = tstop - (21 - 10*window)*period
+    let highp = 0
+    let highn = 0
+    let span = 0
+    let skew = 0
+    let edgeskew = 0
+    let k = 1
+    dowhile k <= 10
+      let trp = -1
+      let trp2 = -1
+      let tfp = -1
+      let trn = -1
+      let tfn = -1
+      let tfn0 = -1
+      meas tran trp when v(lo_p)=$&level rise=$&k td=$&t0
+      let kk = k + 1
+      meas tran trp2 when v(lo_p)=$&level rise=$&kk td=$&t0
+      meas tran tfp when v(lo_p)=$&level fall=1 td=$&trp
+      meas tran trn when v(lo_n)=$&level rise=1 td=$&trp
+      meas tran tfn when v(lo_n)=$&level fall=1 td=$&trn
+      let tq = trp - 0.25*period
+      meas tran tfn0 when v(lo_n)=$&level fall=1 td=$&tq
+      if trp < 0 or trp2 < 0 or tfp < 0 or trn < 0 or tfn < 0 or tfn0 < 0
+        echo "error: an output edge is missing in period $&k"
+        quit 1
+      end
+      let highp = highp + tfp - trp
+      let highn = highn + tfn - trn
+      let span = span + trp2 - trp
+      let skew = skew + (trn - trp - 0.5*(trp2 - trp))/(trp2 - trp)
+      let edgeskew = edgeskew + (tfn0 - trp)/(trp2 - trp)
+      let k = k + 1
     end
-    let highp = highp + tfp - trp
-    let highn = highn + tfn - trn
-    let span = span + trp2 - trp
-    let skew = skew + (trn - trp - 0.5*(trp2 - trp))/(trp2 - trp)
-    let edgeskew = edgeskew + (tfn0 - trp)/(trp2 - trp)
-    let k = k + 1
+    if window = 0
+      let dutyp_early = 100*highp/span
+      let dutyn_early = 100*highn/span
+    end
+    let window = window + 1
+  end
+
+  * SETTLED
+  let dutyp_change = 100*highp/span - dutyp_early
+  let dutyn_change = 100*highn/span - dutyn_early
+  if abs(dutyp_change) > 0.1 or abs(dutyn_change) > 0.1
+    echo "error: duty still moves between the last two windows ($&dutyp_change, $&dutyn_change points)"
+    quit 1
   end
   let tend = trp2
+  let trp1 = -1
+  let iavg = 1
+  let pmax = -1
+  let pmin = 9
+  let nmax = -1
+  let nmin = 9
+  let bias = -1
   meas tran trp1 when v(lo_p)=$&level rise=1 td=$&t0
+  if trp1 < 0
+    echo "error: no lo_p edge in the last window"
+    quit 1
+  end
   meas tran iavg avg i(vsup) from=$&trp1 to=$&tend
   meas tran pmax max v(lo_p) from=$&trp1 to=$&tend
   meas tran pmin min v(lo_p) from=$&trp1 to=$&tend
   meas tran nmax max v(lo_n) from=$&trp1 to=$&tend
   meas tran nmin min v(lo_n) from=$&trp1 to=$&tend
-  meas tran bias avg v(xbuf.bias) from=$&trp1 to=$&tend
+  meas tran bias avg v(xbuf.ga) from=$&trp1 to=$&tend
   let dutyp = 100*highp/span
   let dutyn = 100*highn/span
   let skewdeg = 36*skew
@@ -95,9 +124,16 @@ foreach d 0.5 0.46
 * input load, from the charge on one rising edge of ina
     let ta = 30*period - 20e-12
     let tb = 30*period + 200e-12
+    let qin = 1
+    let vlow = -1
+    let vhigh = -1
     meas tran qin integ i(vsa) from=$&ta to=$&tb
     meas tran vlow find v(ina) at=$&ta
     meas tran vhigh find v(ina) at=$&tb
+    if qin > 0 or vlow < -0.5 or vhigh <= vlow
+      echo "error: no input edge for the load figure"
+      quit 1
+    end
     let cin = -1e15*qin/(vhigh - vlow)
     set duty_ref_p = "$&dutyp"
     set duty_ref_n = "$&dutyn"
@@ -134,7 +170,12 @@ let supply = v(vsupply)[0]
 let level = 0.5*supply
 let cycles = 250
 let tenable = 2e-9
+let ioff = 1
 meas tran ioff avg i(vsup) from=1e-9 to=1.9e-9
+if ioff > 0.5
+  echo "error: no idle current"
+  quit 1
+end
 let idd_off = -1e6*ioff
 echo "idd_off_ua = $&idd_off"
 let ton = tenable + 25e-12

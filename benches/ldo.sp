@@ -30,7 +30,7 @@ xpsw psink run 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps
 vpulse psrc 0 pulse(0 {vdd} 0 20p 20p 40p 200p)
 rpulse psrc pgate 100
 
-.save v(out) v(run) v(vref) v(x1.fb) i(vsup) i(vload)
+.save v(out) v(run) v(vref) v(x1.ramp) v(x1.fb) i(vsup) i(vload)
 .tran 10p 1390n 0 10p
 
 .control
@@ -90,7 +90,8 @@ let off_ua = -off_isup*1e6
 print off_rail_mv off_ua
 
 * LOOP STEP
-* The second run starts at the running operating point and steps vref by 5 mV.
+* The second run starts at the running operating point and steps vref by 5 mV. The record takes
+* the OTA's own reference input, which follows vref through the soft-start filter.
 alterparam en0=1.8
 alterparam tload=2u
 alterparam tline=2u
@@ -98,6 +99,6 @@ alterparam toff=2u
 alterparam tref=100n
 reset
 tran 10p 300n 90n 10p
-wrdata loop.txt v(vref) v(x1.fb)
+wrdata loop.txt v(x1.ramp) v(x1.fb)
 .endc
 .end

@@ -1,27 +1,32 @@
 loop: ring-rail regulator step response with the ring running, for the loop's phase margin
-.include benches/band_points.spice
 
 * STEP TIMING
-.param tstep=120n dref=5m
+* The LO starts cold from en at 5 ns and settles before the step.
+.param tstep=280n dref=5m
 .param tstart={tstep - 30n} tstop={tstep + 200n}
 .csparam tstep={tstep} tstop={tstop}
 
 * FIXTURES
+* One fixed band code and control voltage at every corner.
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 0.5
 vrefs vrefs 0 pwl(0 0.9 {tstep} 0.9 {tstep + 50p} {0.9 + dref})
 rref vrefs vref 1k
-vens ens 0 {vdd}
+vens ens 0 pwl(0 0 5n 0 {5n + 50p} {vdd})
 ren ens en 100
+vvc vcs 0 0.44
 rvc vcs vc 1k
 cvc vc 0 20p
+vb3 b3s 0 0
+vb2 b2s 0 {vdd}
+vb1 b1s 0 {vdd}
+vb0 b0s 0 0
 rb3 b3s band3 100
 rb2 b2s band2 100
 rb1 b1s band1 100
 rb0 b0s band0 100
 
 * DEVICE UNDER TEST
-.include cells/cobring_core.spice
 .include cells/cobring_lo.spice
 xdut vdd 0 en vref vc band3 band2 band1 band0 lo_p lo_n cobring_lo
 
@@ -32,23 +37,13 @@ xmp2 mix lo_p mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 xmn1 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* RUNNING STATE
-* vc is left to the operating point, which puts it at the corner's own level.
-.param vsg_ic=0.572
-.ic v(xdut.xldo.gate)={vdd - vsg_ic} v(xdut.vrail)=1.35 v(xdut.xldo.fb)=0.9 v(xdut.run)={vdd}
-+ v(xdut.xcore.a1)=0 v(xdut.xcore.b1)=1.35 v(xdut.xcore.a2)=1.35 v(xdut.xcore.b2)=0 v(xdut.a3)=0.2 v(xdut.b3)=1.1
+.ic v(xdut.xldo.gate)={vdd} v(xdut.vrail)=0 v(xdut.run)=0
 
 * Only the last 30 ns before the step and the 200 ns after it are kept.
 .tran 5p {tstop} {tstart}
-.save v(vsgs) v(vref) v(xdut.xldo.fb) v(xdut.vrail) v(lo_p)
+.save v(xdut.xldo.ramp) v(xdut.xldo.fb) v(xdut.vrail) v(lo_p)
 
 .control
-
-* PASS GATE FOR THE CORNER
-op
-let vsg = v(vsgs)
-alterparam vsg_ic=$&vsg
-reset
 run
 let early = tstep - 15n
 let earlier = tstep - 30n
@@ -56,30 +51,40 @@ let late = tstop - 20n
 
 * RING RUNNING
 * A stopped ring leaves the regulator unloaded, so its record is not judged.
+let lo_high = -1
+let lo_low = -1
 meas tran lo_high max v(lo_p) from=$&late to=$&tstop
 meas tran lo_low min v(lo_p) from=$&late to=$&tstop
 let lo_swing_pct = 100 * (lo_high - lo_low) / @vsup[dc]
-if lo_swing_pct < 80
+if lo_high < 0 | lo_swing_pct < 80
   echo "loop: the ring is not running, no step record written"
   print lo_swing_pct
   quit 1
 end
 
 * RAIL AROUND THE STEP
-* The start from the running state kicks the rail, and the record is only judged once it has settled.
+* The record is only judged once the rail has settled from the cold start.
+let rail_before = -1
+let rail_pre = -1
+let rail_post = -1
 meas tran rail_before avg v(xdut.vrail) from=$&earlier to=$&early
 meas tran rail_pre avg v(xdut.vrail) from=$&early to=$&tstep
 let rail_drift_mv = (rail_pre - rail_before) * 1e3
-if abs(rail_drift_mv) > 0.1
+if rail_before < 0 | rail_pre < 0 | abs(rail_drift_mv) > 0.1
   echo "loop: the rail still moves before the step, no step record written"
   print rail_drift_mv
   quit 1
 end
 meas tran rail_post avg v(xdut.vrail) from=$&late to=$&tstop
+if rail_post < 0
+  echo "loop: no rail after the step, no step record written"
+  quit 1
+end
 let rail_offset_mv = (rail_pre - 1.35) * 1e3
 let rail_step_mv = (rail_post - rail_pre) * 1e3
-print rail_offset_mv rail_step_mv
+print rail_offset_mv rail_step_mv rail_drift_mv
 
-wrdata loop.txt v(vref) v(xdut.xldo.fb)
+* The OTA's own reference input is recorded, because vref reaches it through the soft-start filter.
+wrdata loop.txt v(xdut.xldo.ramp) v(xdut.xldo.fb)
 .endc
 .end

@@ -8,7 +8,7 @@ import numpy as np
 RECORD = "loop.txt"
 MIN_ROWS = 200
 MIN_SPAN = 20e-9  # s
-MIN_STEP = 1e-3  # V at the reference pin
+MIN_STEP = 1e-3  # V at the OTA's reference input
 SMOOTH = 1e-9  # s, boxcar length, applied twice
 MAX_POINTS = 1 << 20
 PAD = 8

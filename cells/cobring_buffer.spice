@@ -1,22 +1,26 @@
 .subckt cobring_buffer vdd vss en ina inb lo_p lo_n
 
 * ENABLE
-xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, drives two gates
-xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, drives two gates
+xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, drives the feedback switches and gate pull-downs
+xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* REPLICA BIAS
-* While disabled the bias is pulled to vss. The first-stage outputs then sit high, and the
-* coupled swing of a ring node cannot reach the trip point.
-xnrep bias bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the first stage
-xprep bias bias head vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ copy of the first stage
-xphead head enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its drop moves the trip point by a few mV only
-xnoff bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds a quiet node
-
-* COUPLING AND BIAS RESISTORS
+* COUPLING
 xcca ina ga sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, keeps about 0.6 of the ring swing at the gate
 xccb inb gb sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, keeps about 0.6 of the ring swing at the gate
-xrba bias ga vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, corner near 35 MHz, settles in about 10 ns
-xrbb bias gb vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, corner near 35 MHz, settles in about 10 ns
+
+* DUTY FEEDBACK
+* Each gate is biased from the mean of its own third-stage output, which is inverted, so the
+* first three stages set their bias to where that output runs near 50% at any corner.
+* While disabled the switches open and the gates are pulled to vss, so both outputs sit low
+* and the resistors carry no current.
+xtna za en fba vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtpa za enb fba vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xtnb zb en fbb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtpb zb enb fbb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xrba fba ga vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, leaves about 40 mV of ripple on the gate
+xrbb fbb gb vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm
+xoffa ga enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffb gb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * FIRST STAGES
 xn1a xa ga vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ area for trip-point matching, since its offset sets most of the skew

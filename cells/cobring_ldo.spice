@@ -18,10 +18,19 @@ xbdown nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 * ERROR AMPLIFIER
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, sets gm and so the crossover
 xinf mir fb tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt keeps 0.29 V on the tail at ss_cold, L = 4 halves the pair's gds for line regulation
-xinr gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xinf
+xinr gate ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xinf
 xmd mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long L for matching; its Vsg no longer matches the 800 um pass device's, which leaves the rail 1 to 2.6 mV high
 xmo gate mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xmd
 xcomp vdd gate sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, with the pass device's own 2.4 pF it sets the dominant pole
+
+* SOFT START
+* While the replica drives the pass gate, the OTA's reference input follows fb, so the pair stays
+* balanced and its mirror does not wind up. At hand-over it is let go and rises to vref through
+* the resistor, and the rail follows it up from where the start-up path left it.
+xsfn ramp start fb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, still on at 0.9 V with 1.62 V of gate drive
+xsfp ramp startb fb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsmir mir startb gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the mirror near its running level, since fb kicks it above vdd otherwise
+xsres vref ramp vss sky130_fd_pr__res_high_po w=0.5 l=25 $ 16 kOhm, about 25 ns with the pair's Miller-loaded input; with 33 kOhm the ss_cold rail still moved at 250 ns
 
 * PASS DEVICE
 xpass out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 ad=232 as=232 pd=1600.58 ps=1600.58 $ saturated with 0.27 V across it at ss_hot, for loop gain
@@ -29,9 +38,9 @@ xoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xdis out enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties 15 pF in about 20 ns
 
 * FEEDBACK DIVIDER
-xrtop sense fb vss sky130_fd_pr__res_high_po w=1 l=100 $ three equal 33 kOhm units, 0.9 V tap at 1.35 V
-xrmid fb third vss sky130_fd_pr__res_high_po w=1 l=100
-xrbot third vss vss sky130_fd_pr__res_high_po w=1 l=100
+xrtop sense fb vss sky130_fd_pr__res_high_po w=1 l=33 $ three equal 11 kOhm units, 0.9 V tap at 1.35 V; 33 kOhm units let fb lag the rail at hand-over
+xrmid fb third vss sky130_fd_pr__res_high_po w=1 l=33
+xrbot third vss vss sky130_fd_pr__res_high_po w=1 l=33
 xff sense fb sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, twice the pair's input capacitance, so the divider stays flat
 
 * RAIL DETECTOR
@@ -72,6 +81,6 @@ xl4p start startb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xrep rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1/20 of xpass
 xrsw rep start rsink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ no current once running
 xrsink rsink nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 15 x nbias, 150 uA
-xtgn gate start rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance against the OTA's 20 uA
-xtgp gate startb rep vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgn gate start rep vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the gate's 2.9 pF follows the replica within a few ns at ss_cold
+xtgp gate startb rep vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends cobring_ldo

@@ -1,9 +1,10 @@
 .subckt cobring_lo vdd vss en vref vc band3 band2 band1 band0 lo_p lo_n
 
 * BLOCKS
+* The buffers follow run, so both outputs stay low until the ring is released.
 xldo vdd vss en vref vrail vrail run cobring_ldo
 xcore vrail vss vc band3 band2 band1 band0 run a3 b3 cobring_core
-xbuf vdd vss en a3 b3 lo_p lo_n cobring_buffer
+xbuf vdd vss run a3 b3 lo_p lo_n cobring_buffer
 
 * RAIL DECOUPLING
 * 14.4 pF holds the ring's 0.2 pC per edge to about 15 mV and keeps the output pole above the loop's crossover.
