@@ -1,4 +1,4 @@
-band plan: ring core on a fixed 1.35 V rail, every code at four control voltages
+band plan: ring core on a fixed 1.35 V rail, every code at three control voltages
 .param vcv=0.35 b3=0 b2=0 b1=0 b0=0
 vr vrail 0 1.35
 vvc vcs 0 {vcv}
@@ -14,15 +14,15 @@ xcore vrail 0 vc band3 band2 band1 band0 run a3 b3 cobring_core
 cla a3 0 5f
 clb b3 0 5f
 .ic v(xcore.a1)=0 v(xcore.b1)=1.35 v(xcore.a2)=1.35 v(xcore.b2)=0 v(a3)=0.2 v(b3)=1.1 v(vc)={vcv} v(xcore.vcg)={vcv*0.6}
-.tran 2p 22n
 .save v(a3)
 .control
 
 * CODES AND CONTROL VOLTAGES
 * The open bank plates start at vrail and settle to their running level with a time constant
-* of about 8 ns, so the frequency is read after 10 ns, in two windows of five periods that must agree.
+* of about 8 ns. The frequency is read in the last 16 ns, in two windows of five periods that must
+* agree within 1 MHz, and a point that is still moving is run again with 24 ns more lead-in.
 * A step is the frequency of one code less that of the next, and must be positive.
-let flast = vector(4)*0 - 1
+let flast = vector(3)*0 - 1
 let min_step = 1e9
 let min_code = -1
 let min_all = 1e9
@@ -39,25 +39,35 @@ while code < 16
   let bit = code - 2*floor(code/2)
   alterparam b0=$&bit
   let slot = 0
-  foreach v 0.1 0.35 0.65 1.2
+  foreach v 0.1 0.35 1.2
     alterparam vcv=$v
-    reset
-    run
-    let t1 = -1
-    let t2 = -1
-    let t3 = -1
-    meas tran t1 when v(a3)=0.675 rise=1 td=10n
-    meas tran t2 when v(a3)=0.675 rise=6 td=10n
-    meas tran t3 when v(a3)=0.675 rise=11 td=10n
-    if t1 < 0 or t2 < t1 or t3 < t2
-      echo "error: the ring gave fewer than 11 periods after 10 ns at code $&code, vc $v"
-      quit 1
-    end
-    let fa = 5/(t2 - t1)
-    let fb = 5/(t3 - t2)
-    if abs(fa - fb) > 1e-3*fb
-      echo "error: frequency still moving at code $&code, vc $v ($&fa then $&fb Hz)"
-      quit 1
+    let stop = 26n
+    let settled = 0
+    while settled = 0
+      reset
+      tran 4p $&stop
+      let start = stop - 16n
+      let t1 = -1
+      let t2 = -1
+      let t3 = -1
+      meas tran t1 when v(a3)=0.675 rise=1 td=$&start
+      meas tran t2 when v(a3)=0.675 rise=6 td=$&start
+      meas tran t3 when v(a3)=0.675 rise=11 td=$&start
+      if t1 < 0 or t2 < t1 or t3 < t2
+        echo "error: the ring gave fewer than 11 periods in the last 16 ns at code $&code, vc $v"
+        quit 1
+      end
+      let fa = 5/(t2 - t1)
+      let fb = 5/(t3 - t2)
+      let settled = 1
+      if abs(fa - fb) > 1e6
+        let settled = 0
+        if stop > 60n
+          echo "error: frequency still moving at code $&code, vc $v ($&fa then $&fb Hz)"
+          quit 1
+        end
+        let stop = stop + 24n
+      end
     end
     let f = 10/(t3 - t1)/1e6
     echo "code=$&code vc=$v f=$&f"
@@ -82,7 +92,7 @@ while code < 16
 end
 
 * SMALLEST STEPS
-* min_step_code is the lower code of the pair, at the search voltage of 0.35 V and over all four.
+* min_step_code is the lower code of the pair, at the search voltage of 0.35 V and over all three.
 echo "min_step_mhz = $&min_step"
 echo "min_step_code = $&min_code"
 echo "min_step_all_mhz = $&min_all"

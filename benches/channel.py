@@ -128,9 +128,13 @@ def require(values, names):
 LOG_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", re.I)
 
 
+# A measure that finds no edge is expected in the settling passes, whose deck presets and checks it.
+MEASURE_MISS = re.compile(r"^\s*error: measure\s+\w+\s+when\(WHEN\)\s*:\s*out of interval", re.I)
+
+
 def check_log(text):
     for line in text.splitlines():
-        if LOG_ERROR.search(line):
+        if LOG_ERROR.search(line) and not MEASURE_MISS.search(line):
             raise ChannelError(f"ngspice reported: {line.strip()}")
 
 
@@ -583,11 +587,29 @@ while passes < pass_max
   let edge_c = 2 * half + 1
   meas tran tb when v(xdut.a3)=$&mid rise=$&edge_b td=2n > /dev/null
   meas tran tc when v(xdut.a3)=$&mid rise=$&edge_c td=2n > /dev/null
-  if tb <= t1 | tc <= tb
-    echo "channel: the ring's period changed too much within a settling pass"
-    quit 1
+
+  * A ring that slows within the pass gets shorter windows, down to one period each.
+  while tc <= tb & half > 1
+    let half = half - 1
+    let edge_b = half + 1
+    let edge_c = 2 * half + 1
+    let tb = -1
+    let tc = -1
+    meas tran tb when v(xdut.a3)=$&mid rise=$&edge_b td=2n > /dev/null
+    meas tran tc when v(xdut.a3)=$&mid rise=$&edge_c td=2n > /dev/null
   end
   let f_coarse = 1e-6 * 2 * half / (tc - t1)
+
+  * A ring slowed by a sagging rail still gives the means for the next start, over two
+  * halves of the pass that are not whole periods. Such a pass never counts as settled.
+  let slowed = 0
+  if tb <= t1 | tc <= tb
+    let slowed = 1
+    let tb = (t1 + pass_stop) / 2
+    let tc = pass_stop - 0.1n
+    let f_coarse = 1e-6 / (t2 - t1)
+    echo "channel: the ring slowed within pass $&passes"
+  end
   let r1 = -1k
   let g1 = -1k
   let g2 = -1k
@@ -616,7 +638,7 @@ while passes < pass_max
   let drift_ga = (a2 - a1) / span
   let drift_gb = (b2 - b1) / span
   echo "channel: pass $&passes vsg $&vsg rail $&rail vcg $&vcg ga $&ga gb $&gb: rail error $&dev V, drift of vcg $&drift, ga $&drift_ga, gb $&drift_gb V/ns, $&f_coarse MHz"
-  if abs(dev) < rail_tolerance & abs(drift) < drift_tolerance & abs(drift_ga) < buffer_tolerance & abs(drift_gb) < buffer_tolerance
+  if slowed = 0 & abs(dev) < rail_tolerance & abs(drift) < drift_tolerance & abs(drift_ga) < buffer_tolerance & abs(drift_gb) < buffer_tolerance
     let converged = 1
     break
   end
@@ -1117,9 +1139,11 @@ def main(argv=None):
         try:
             lines = figures(tune(simulator.coarse, vdd, settled=simulator.settled, push=simulator.push))
         except OutOfReach as error:
-            # print the coverage figures, and still fail because the channel figures are missing
+            # a measured failure: the coverage figure fails its row, and the rows that need the
+            # LO at 2440 MHz get no figure at this corner
             lines = coverage_figures(error.coverage)
             failure = str(error)
+            stopped = True
         except NoOscillation as error:
             # a measured failure: the swing figure fails its row, and the run itself is sound
             lines = [("swing_pct", "0.00")]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first cut, and a second review of the plan raised five more cases. This table keeps each finding with its failing case, the fix, and the run or test that now covers it. Every figure below is from a schematic simulation in ngspice through ``signoff sim`` or ``signoff run``; no part of the design is drawn or extracted yet. Runs are named as ``BENCH@CORNER``.
+The plan was reviewed before the first cut, a second review of the plan raised five more cases, and a review of the first cut raised the findings of the last two tables. Each row keeps the failing case, the fix, and the run or test that now covers it. Figures in the first two tables are from schematic simulations of the first cut in ngspice through ``signoff sim`` or ``signoff run``. Figures in the last two tables name their view: the drawn ring core is extracted (C only) and simulated with the schematic regulator and buffers. Runs are named as ``BENCH@CORNER``.
 
 Findings of the first review
 ----------------------------
@@ -118,3 +118,79 @@ Cases of the second review
      - moderate
      - At code 0 or 15 the flag is raised only when the count error exceeds the pull that vc has from the search voltage
      - Not built yet. The rule stands with the pending band-search logic, whose bench must cover both end cases.
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run or test, and what it showed
+   * - C1
+     - Benches read their band code, vc and running Vsg from a table picked by vdd and temperature, so tt at 1.62 V took ss_cold's row, the rail overshot and ``channel`` read 433 MHz/V of pushing from a drifting run
+     - serious
+     - The table is gone. ``lo``, ``channel`` and ``noise`` run settling passes at a 4 ps step, a band search and a vc solve in their own run; ``startup`` and ``loop`` run at one fixed code and vc (6, 0.44 V) at every corner. Every frequency, duty and skew figure checks two windows (1 mV, 1 MHz) and prints its residues; pushing is taken in one run with the supply stepped inward and back, settled to 0.05 MHz
+     - ``lo@ff_hot`` at 1.62 V (extracted core): 2434.3 MHz at code 15 and vc 0.218 V, duty 49.6/49.6%, skew -0.05 deg, 6.18 mA, residues 0.03 MHz and 0.004 mV. Schematic crossing runs of ``channel`` at ff_hot_lv, tt_lv and ss_cold_hv and of ``lo`` at tt_lv and ss_cold_hv all tuned themselves (see the crossings note)
+   * - C2
+     - Coverage at ss_cold rested on code 0 with 66 MHz of margin on the schematic, less than drawn wiring adds
+     - serious
+     - Layout compaction (split straps, narrow spine and ring wires, dummies off the plates), inverter NMOS 16 um and cross-coupled pair 2 um
+     - ``core`` in the sign-off run of ``signoff/core.toml`` (extracted): margin 63.3 (tt), 66.7 (ss_hot), 30.5 (ff_hot) and 75.6 MHz (ff_cold), but -400.4 MHz at ss_cold, where code 0 reaches 2080 MHz. Unmet and pending, with the attempts in the band plan
+   * - C3
+     - Mismatch beyond tt was thin and CI did not see it: duty_n spanned 47.0 to 53.3% at ss_hot and 46.9 to 49.9% at ff_cold
+     - serious
+     - Buffer first stages biased from the mean of their own third-stage outputs; ``make mismatch`` runs 30 samples of ``lo`` at tt, ss_hot and ff_cold; a sample outside 2400 to 2480 MHz is tuned back in its own run
+     - See the mismatch note for the 30-sample figures. ``lo`` with five samples (schematic core): duty 48.9 to 51.1% at ss_hot and 48.9 to 49.9% at ff_cold, skew -4.8 to 5.8 deg at ss_hot
+   * - C4
+     - The bank was not monotonic at the 7 to 8 carry (-17 MHz at ff_hot)
+     - serious
+     - Bit 3's fine segments follow vcg only while bit 3 is set and sit at vrail otherwise
+     - ``bandplan`` on the extracted core prints ``min_step_mhz`` at the search voltage of 0.35 V, see the band plan
+   * - C5
+     - After hand-over the rail reached about 1.48 V, and lo_p sat high for about 20 ns before the ring ran
+     - serious
+     - Soft start of the OTA reference through 16 kOhm, mirror tied to the pass gate during start-up, 11 kOhm divider units; buffers enabled by run
+     - ``startup`` at all five corners (schematic): overshoot 0.03 to 1.28% against 3%, both outputs under 0.01% of vdd before run, ``t_freq_1pct_ns`` 44 to 132 ns. ``startup@tt`` on the extracted core: 0.42% and 86.6 ns
+
+Cases for the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run or test, and what it showed
+   * - P1
+     - Listing the drawn core as the leaf drops its sub-blocks, and under a layout fault only nets labelled in the top cell can be reached
+     - serious
+     - ``cells/cobring_core.spice`` includes its delay cell and bank, ``noise`` includes the delay cell it drives directly, and a1, b1, a2, b2 and vcg are labelled in the top cell
+     - LVS of ``signoff/core.toml`` matches; every bench of the whole LO runs on the extracted core in the sign-off run
+   * - P2
+     - A planted circuit fault that stops the LO makes the bench exit, and a crash is no catch
+     - serious
+     - Faults move a figure while the bench completes; benches print a failing figure for a failure they can measure
+     - ``narrow_bank_switch`` moves the ``core`` margin at ff_hot from 30.5 to -444.2 MHz with the bench completing. It cannot count while coverage_core fails at ss_cold without it, so it is pending. ``small_bank_unit`` fails LVS. ``core`` prints 0 MHz for a dead ring (``tests/test_core.py``), and ``lo`` printed 2079 MHz at ss_cold where the channel is out of reach
+   * - P3
+     - CI time with settled benches, the model and the faults
+     - serious
+     - Coarse-step settling passes, the layout and core faults in ``signoff/core.toml``, main run and fault phase timed apart
+     - The README records both configurations' times from the last whole run
+   * - P4
+     - The band bench with no corners cannot see each corner's fit, and a search that clears every bit never counts code 0
+     - serious
+     - Parameter sets that bracket the band plan, counts taken at the final code
+     - Not built yet. It comes with the band-search logic and the model
+   * - P5
+     - Pushing could pass or fail on settling residue alone
+     - serious
+     - Pushing in one run, supply stepped inward after a settled window and back, each part settled to 0.05 MHz, residues printed
+     - ``channel`` at every corner (pushing row); the schematic crossing runs left at most 0.048 MHz of residue

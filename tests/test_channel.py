@@ -60,6 +60,15 @@ def test_log_errors():
     channel.check_log("Circuit: x\nNo. of Data Rows : 2008\n")
 
 
+def test_log_passes_a_missed_edge_but_not_other_measure_errors():
+    channel.check_log("Error: measure  tc  when(WHEN) : out of interval\n"
+                      " meas tran tc when v(xdut.a3)=6.75e-01 rise=3 td=2n failed!\n")
+    with pytest.raises(ChannelError):
+        channel.check_log("Error: measure  r1  avg(AVG) : no such vector\n")
+    with pytest.raises(ChannelError):
+        channel.check_log("Error: measure  tc  when(WHEN) : out of interval\nError: no such vector v(lo_p)\n")
+
+
 # SETTLING
 
 def test_settled_within_limits():
@@ -448,7 +457,8 @@ def test_script_without_oscillation_prints_no_swing(tmp_path):
 def test_script_out_of_reach_prints_coverage(tmp_path):
     # 950 MHz slower than the table: code 0 spans 1950 to 2390 MHz, code 1 1890 to 2330 MHz
     completed = run_script(tmp_path, "slow")
-    assert completed.returncode != 0
+    assert completed.returncode == 0
+    assert "reaches 2440 MHz" in completed.stderr
     figures = figures_of(completed)
     assert "kvco_mhz_per_v" not in figures
     assert int(figures["cover_code"]) == 0

@@ -1,52 +1,68 @@
 # Band plan
 
-The ring runs on a regulated 1.35 V rail, so its frequency spread over the corners comes from the devices and the MIM corner alone. We measured the ring core with its real loads (bank on every node, tuning switches and MIMs, 5 fF for each buffer input and the wire estimates in `cobring_core`) on an ideal 1.35 V rail at every code and at vc = 0.1, 0.65 and 1.2 V. These figures come from the `bandplan` bench on the schematic (`signoff sim signoff/cobring.toml bandplan --corner C`, one run per corner). The whole LO was then tuned to 2440 MHz at each corner by the `channel` bench, which adds the regulator and the buffers.
+The ring runs on a regulated 1.35 V rail, so its frequency spread over the corners comes from the devices, the MIM corner and the drawn wiring. The core is now drawn (`layout/cobring_core.py`), and every figure in this note comes from its C-only extraction (`signoff extract signoff/core.toml cobring_core`) unless it says schematic. The schematic core no longer carries wire estimates.
 
 ![f(vc) of every code at each corner](plots/tuning.png)
 
-## Spread
-
-| corner | code 0 at vc 1.2 V (MHz) | code 15 at vc 0.1 V (MHz) |
-|---|---|---|
-| ss_cold | 2579 | 1032 |
-| ss_hot | 2961 | 1287 |
-| tt | 3504 | 1597 |
-| ff_cold | 4262 | 2057 |
-| ff_hot | 4269 | 2286 |
-
-The fastest point spans 1.66 to 1 between ff_hot and ss_cold, and the slowest 2.2 to 1. A ring of regular-Vt inverters ran at about 2.57 GHz at ss_cold with no bank at all, so the inverter NMOS are nfet_01v8_lvt (see the failure notes).
-
 ## Choices
 
-- Bank unit: one 2 x 2 um cap_mim_m3_1 per node, binary weights of 1, 2, 4 and 8 units. The switches are nfet_01v8_lvt of 0.5, 1, 2 and 4 um, so that the series resistance scales with the capacitance. Their gates are driven from vrail by the core's band-level inverters.
-- Fine tuning: a pfet_01v8_lvt switch of 16/0.35 um and a 5 x 5 um MIM on each ring node, plus two fine segments (2.5/0.35 um switch, 2 x 2 um MIM) on bit 3 of each bank. The segments on bit 3 keep the fine range near a fixed fraction of frequency at the high codes that the fast corners use.
-- vc divider: 40 kOhm over 60 kOhm of res_high_po, a ratio of 0.6. The switches are live for vcg between 0 and about 0.7 V, and this ratio spreads that window over the whole 0.1 to 1.2 V control range. The input resistance at vc is 100 kOhm.
-- Fine range: 11% (ss_cold) to 18% (ss_hot) of frequency at the codes that serve the channel.
+- Bank unit: one 2 x 2 um cap_mim_m3_1 per node, binary weights of 1, 2, 4 and 8 units, with the top plate on the ring node. The switches are nfet_01v8_lvt of 0.5, 1, 2 and 4 um, so that the series resistance scales with the capacitance. Their gates are driven from vrail by the core's band-level inverters. Each node's units are placed common-centroid in a 3 x 7 array with four dummies, which are shorted and tied to the substrate.
+- Fine tuning: a pfet_01v8_lvt switch of 16/0.35 um and a 5 x 5 um MIM on each ring node, plus two fine segments (2.5/0.35 um switch, 2 x 2 um MIM) on bit 3 of each bank.
+- Segment gates: the fine segments' gate g3 follows vcg only while bit 3 is set and sits at vrail otherwise. With the segment gates on vcg at every code, bit 3's open plate swung with the node and the segment switches loaded it through their channels, so the step from code 7 to code 8 was 48 MHz at tt and -17 MHz at ff_hot (schematic, bandplan bench at vc 0.65 V).
+- vc divider: 40 kOhm over 60 kOhm of res_high_po, a ratio of 0.6. The switches are live for vcg between 0 and about 0.7 V, and this ratio spreads that window over the whole 0.1 to 1.2 V control range.
+- Ring: inverter NMOS of 16 um (nfet_01v8_lvt, five fingers) and PMOS of 36 um, cross-coupled pair of 2 um. The NMOS was widened from 13.5 um and the pair cut from 3 um once the drawn wiring was known, which raised code 0 at ss_hot (vc 1.2 V) from 2437 to 2547 MHz.
 
-## Coverage by corner
+## Coverage on the drawn core
 
-| corner | best code | its range, vc 0.1 to 1.2 V (MHz) | margin (MHz) | other covering codes | fine range at best code | step to next code at vc 0.65 V |
-|---|---|---|---|---|---|---|
-| ss_cold | 0 | 2295 to 2579 | 99 | none | 284 MHz (11.1%) | 134 MHz |
-| ss_hot | 3 | 2222 to 2673 | 178 | 2, 4 | 451 MHz (17.7%) | 184 MHz |
-| tt | 6 | 2233 to 2660 | 167 | 5, 7 | 427 MHz (16.8%) | 101 MHz |
-| ff_cold | 12 | 2264 to 2619 | 136 | 11, 13 | 355 MHz (13.9%) | 87 MHz |
-| ff_hot | 15 | 2286 to 2686 | 114 | 14 | 400 MHz (15.5%) | 93 MHz (from 14) |
+The `core` bench searches the band bits with vc at 0.35 V and takes the best-covering code of the searched code and its neighbours. The core runs alone on an ideal 1.35 V rail, with the buffer's input stage on a3 and b3. The figures are from the sign-off run of `signoff run signoff/core.toml` (extracted).
 
-The margin is the smaller of f(1.2 V) - 2480 MHz and 2400 MHz - f(0.1 V). Code 0 with vc at 1.2 V reaches 2.48 GHz at the slowest corner, and code 15 with vc at 0.1 V reaches 2.40 GHz at both fast corners, as the plan requires.
+| corner | best code | margin (MHz) | binding end |
+|---|---|---|---|
+| tt | 4 | 63.3 | |
+| ss_hot | 0 | 66.7 | code 0 at vc 1.2 V |
+| ss_cold | 0 | -400.4 | code 0 reaches 1945 to 2080 MHz over vc |
+| ff_hot | 15 | 30.5 | code 15 at vc 0.1 V reaches 2369.5 MHz |
+| ff_cold | 9 | 75.6 | |
 
-The plan asks for a fine range above 1.2 x (largest step + 80 MHz). For the steps next to the codes that serve the channel this holds at every corner (ss_cold: 284 MHz against 1.2 x (134 + 80) = 257 MHz). Taken over all sixteen codes it does not hold at ss_cold, where the step from code 1 to code 2 is 173 MHz and would need 304 MHz. Those codes lie between 2.0 and 2.4 GHz at ss_cold and never serve the channel there. The step from code 7 to code 8 is small (48 MHz at tt) and slightly negative at ff_hot (-17 MHz at vc 0.65 V), so bit 3 is worth less than the seven units below it at mid-window. We have not yet found the cause. Adjacent bands overlap by far more than one step, so coverage does not suffer, but a band search that assumes a monotonic bank can misjudge that carry at the fast corners.
+The margin is the smaller of f(1.2 V) - 2480 MHz and 2400 MHz - f(0.1 V). Coverage holds at four corners. At ss_cold the drawn core misses by 400 MHz, and `coverage_core` stays in the pending list with that figure.
+
+## Wiring of the ring nodes
+
+The first drawing put about 38 fF of wiring on every ring node, against the 4 to 6 fF of the estimates, and code 0 at ss_cold with vc at 1.2 V fell from 2546 MHz (schematic with estimates) to 1945 MHz. The wiring was read from the extracted netlist, per net, after each step. The frequency is that of the core bench's deck at ss_cold, code 0 and vc 1.2 V (extracted).
+
+| step | a1 / a2 / a3 (fF) | a1's bit 3 plate (fF) | code 0 at ss_cold (MHz) |
+|---|---|---|---|
+| first drawing | 38.8 / 37.7 / 37.7 | 22.2 | 1945.1 |
+| dummies off bit 3's plate | 38.8 / 37.7 / 37.7 | 18.5 | 1941.1 |
+| source and drain straps on opposite halves of each finger | 32.5 / 32.1 / 32.1 | 18.2 | 2026.5 |
+| met4 spine 0.4 um wide, from its own node's wire | 31.8 / 31.1 / 31.2 | 18.2 | 2035.4 |
+| ring wires 0.3 um wide | 31.7 / 30.9 / 31.0 | 18.2 | 2038.3 |
+| NMOS 16 um, cross-coupled pair 2 um | 32.2 / 31.3 / 31.5 | 18.2 | 2079.6 |
+
+The b nodes lie within 0.2 fF of the a nodes. Cutting a1's wiring apart and extracting the pieces gave, at the first drawing, 18.4 fF in the delay cell's output, 13.8 fF in the bank plates and spine (8.5 fF of it to its own plates, which costs little at code 0), 4.1 fF at the next stage's input and 3.1 fF in the ring wire. With every wiring capacitor removed from the final extraction, code 0 at ss_cold would run at 2839 MHz. Of what the wiring costs there, 38% is ring node to vrail and vss, 33% bank plates to fixed nets (in series with the units while a bit is clear), 14% ring node to ring node, and 15% the rest. Some of it is a floor of the layout: a 2 x 2 um unit's bottom plate has 0.47 fF to the substrate, and a 20 um trunk has about 1.6 fF whatever its width.
+
+## Attempts at ss_cold
+
+Three attempts were made and recorded, each on the extracted core with the core bench's deck at ss_cold (code 0, vc 1.2 V) and ff_hot (code 15, vc 0.1 V).
+
+1. Layout compaction, the table above: 1945 to 2038 MHz.
+2. Rebalancing the ring against its fixed load (NMOS 16 um, pair 2 um): 2080 MHz, and ss_hot from -43 to +67 MHz of margin. Cutting the tuning switch, removing the hold devices or the fine segments, or raising vcg above 0.72 V each gave 1% or less.
+3. Scaling studies on copies of the extracted netlist, taken at the spine step with the old sizes:
+
+| change | code 0 at ss_cold | code 15 at ff_hot |
+|---|---|---|
+| ring x 1.3 | +11% | +21% |
+| ring, bank and tuning x 1.3 | +8% | +2% |
+| PMOS x 1.5, NMOS x 1.1, bank x 1.5 | 2191 MHz | 1999 MHz |
+
+A fit to these points needs about a ring 1.7 times as wide with a bank twice as large, roughly 70% more ring current. The LO drew 5.41 mA at tt on the drawn core (lo bench, extracted), so that would exceed the specification's 7 mA. With the original sizes both the ss_cold fast end and the ff_hot slow end pass only with 4 to 12 fF of wiring per node, and the layout's own floors use most of that. We keep the row open with its figure. A real fix changes the architecture (for example fewer units at the node with the bank on the switch side of smaller plates, or a rail that tracks the process), and is not part of this cut.
+
+## Steps between codes
+
+The `bandplan` bench runs the core alone on an ideal 1.35 V rail, with 5 fF on a3 and b3, at every code and at vc = 0.1, 0.35, 0.65 and 1.2 V. It prints the smallest step between adjacent codes at the search voltage of 0.35 V (`min_step_mhz`) and over all four control voltages.
+
+BANDPLAN_TABLE
 
 ## Tuned points of the whole LO
 
-The `channel` bench searches the band bits with vc at 0.35 V, takes the best-covering code of the searched code and its neighbours, and solves vc for 2440 MHz. The figures below are from the whole sign-off run (`signoff run signoff/cobring.toml`, schematic), after the buffer's neutralization and the wider pass device. The core-alone table above was run before those changes, which lowered the LO by about 15 MHz at tt.
-
-| corner | code | vc (V) | Kvco (MHz/V) | coverage margin (MHz) |
-|---|---|---|---|---|
-| ss_cold | 0 | 0.375 | 429 | 66 |
-| ss_hot | 3 | 0.480 | 495 | 150 |
-| tt | 6 | 0.438 | 499 | 154 |
-| ff_cold | 12 | 0.346 | 511 | 106 |
-| ff_hot | 15 | 0.339 | 547 | 103 |
-
-The typical point is code 6 with vc at 0.44 V, and `benches/band_points.spice` holds the point of every corner for the decks. At tt the `lo` bench gave 2439.4 MHz there. Kvco stays inside the plan's 200 to 600 MHz/V at every corner.
+The `lo` and `channel` benches find their own band code and vc in their own run at every corner and supply. Their figures stand in the README's results table. The typical point of `lo` is code 7 with vc at 0.33 V, from which it searches when the LO starts outside 2400 to 2480 MHz. `startup` and `loop` run at code 6 and vc 0.44 V at every corner, a fixed point that is not tuned to the channel.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, the cause and the fix. All runs are schematic simulations in ngspice through `signoff sim`, and each note names the bench. A design copy is a deck kept under `build/` for one question and not committed.
+Each note gives what failed, the cause and the fix. Runs are ngspice simulations through `signoff sim`, on the schematic unless a note says extracted, and each note names the bench. A design copy is a deck kept under `build/` for one question and not committed.
 
 ## Ring and bank
 
@@ -13,16 +13,33 @@ Each note gives what failed, the cause and the fix. All runs are schematic simul
 
 - **Kvco near the limit at the centred code.** With a vc divider of 0.75 the tuning curves were flat above about 0.7 V of vc, so the code that best centred the channel reached 2440 MHz on the steep part of its curve. Kvco there read 596 to 684 MHz/V over the corners (channel bench, schematic), against a limit of 700. A divider of 0.6 spreads the switches' live window over the whole control range.
 
+- **Bit 3 worth less than bits 0 to 2.** The step from code 7 to code 8 was 48 MHz at tt and -17 MHz at ff_hot at vc 0.65 V (bandplan bench). Bit 3's fine segments had their gates on vcg at every code. With bit 3 clear its plate floats and swings with the node, and a segment switch left on then loads the node through its channel instead of adding capacitance in steps. The segment gates now follow vcg only while bit 3 is set and sit at vrail otherwise. Every adjacent step is positive at every corner at 0.35 V (26 to 42 MHz, extracted core, see the band plan).
+- **Drawn core far slower than the schematic.** The first layout put about 38 fF of wiring on each ring node against estimates of 4 to 6 fF, and code 0 at ss_cold fell from 2546 to 1945 MHz at vc 1.2 V (core bench, extracted). Splitting each device's source and drain straps onto opposite halves of the fingers, a narrower met4 spine that starts at its own node, 0.3 um ring wires and dummies moved off bit 3's plate brought it to 31 fF and 2038 MHz. The corner is still short, see the band plan.
+- **Dummy units with no DC path.** Dummy MIM units left floating gave nets with no DC path, the operating point failed and one run passed 10 minutes (core bench, extracted). They are shorted and tied to the substrate by a small tap.
+- **DRC after layout changes.** Splitting the straps put mcons outside li on short fingers (ct.4), and moving the ring wires brought them within 1.2 um of MIM bottom plates (capm.2b_a, capm.11). The strap reach is clamped to the li length, and the wires kept their places at the narrower width.
+- **Cross-coupled pair and NMOS width.** After the layout's wiring was added, ss_hot missed the channel at code 0 (-43 MHz margin, core bench, extracted). Inverter NMOS of 16 um in five fingers and a cross-coupled pair of 2 um raised code 0 at ss_hot from 2437 to 2547 MHz. Six even fingers were slightly slower than five.
+
 ## Regulator
 
 - **Line regulation at ss.** With the OTA input pair at L = 2 the rail moved 4.0 mV/V at ss_cold and 7.4 mV/V at ss_hot, (loop bench with the supply stepped), and the channel bench read 38 to 40 MHz/V of pushing at both ss corners. The pair's output conductance was the larger of the two at the OTA output. L = 4 raised the OTA gain from about 79 to 118 at ss_cold.
 - **Phase margin lost to the longer pair.** The L = 4 pair's input capacitance slowed the feedback divider, and ff_cold fell from 72 to 60 degrees (loop bench). The feed-forward capacitor across the top divider unit went from 0.2 to 0.6 pF.
 - **Pass device in triode at ss_hot.** At 1.62 V and 85 C the 400 um pass device needed 0.355 V of Vdsat with 0.27 V across it, so its gain was about 2 and the loop took about 200 ns to settle. Pushing at ss_hot read 149 MHz/V from runs that had not settled. The pass device is now 800 um with the start-up replica kept at 1:20, and the compensation capacitor was cut from 1.25 to 0.45 pF because the pass gate itself now carries 2.4 pF. Pushing at ss_hot became 23 MHz/V (channel bench) and the lowest phase margin 73 degrees (loop bench).
 
+- **Rail overshoot at hand-over.** After the start-up path let go, the OTA slewed the pass gate and the rail overshot to about 1.48 V (10%), settling within 1% only after about 100 ns (startup bench). The OTA's reference input now starts tied to fb and rises to vref through 16 kOhm after hand-over, so the rail follows a ramp. The overshoot is now 0.03 to 1.28% over the corners.
+- **Soft start too slow at ss_cold.** A switch in series with the ramp resistor barely conducted at 0.9 V with 1.62 V of gate drive, and the rail was still at 1.27 V after 300 ns (startup bench). The series switch was removed and the tracking switch made lvt.
+- **Ramp behind a lagging fb.** A 33 kOhm divider, loaded by the Miller-inflated input of the long pair, left fb 0.1 to 0.2 V behind the rail at hand-over, giving 2.9% overshoot at tt (startup bench). The divider is now three 11 kOhm units, for about 27 uA more.
+- **Mirror wind-up.** With the pair starved during start-up, the OTA mirror node was kicked to about 2.05 V, above vdd, and after release the OTA could only sink current (2.9% overshoot at tt, startup bench). A PMOS ties the mirror node to the pass gate during start-up, which cut the overshoot to 0.47%.
+- **Pass gate behind the replica at ss_cold.** Once the OTA no longer helped during start-up, the 4 um replica switch left the 2.9 pF pass gate about 60 ns behind (startup bench). It is now 16 um.
+- **No model for a short lvt PMOS.** `pfet_01v8_lvt` has no model at L = 0.15 um and ngspice stops with 'could not find a valid modelname'. The tracking switch uses L = 0.35 um.
+
 ## Buffer
 
 - **Pushing through the buffer input.** With the ring rail held at exactly 1.35 V the LO still moved 11 MHz/V with vdd (design copy of the core with the buffer on an ideal rail). The first stage's gate-drain charge swings with vdd and loads a3 and b3. A 1 x 1 um MIM from each first-stage gate to the other side's first-stage output cancels it, and the figure is now under 1 MHz/V at tt.
 - **Skew from the first stage.** The first stage's trip-point mismatch sets most of the buffer's skew. A smaller first stage gave a skew sigma of 7.4 deg on the buffer alone (design copy of the buffer bench, 30 samples). It is now 3/9 um, and the whole LO shows 2.9 deg (mean + 3 sigma) over 30 samples at tt (lo bench).
+
+- **Duty off centre at ff_cold.** With the replica bias the nominal duty at ff_cold was 48.4% and 30 samples spanned 46.9 to 49.9% (lo bench). Each first-stage gate is now biased through 100 kOhm from the mean of its own third-stage output, which corrects the first three stages at every corner. Five samples give 48.9 to 49.9% at ff_cold and 48.9 to 51.1% at ss_hot (lo bench, schematic core).
+- **One output high before the ring ran.** The buffers followed en and their latch held lo_p high for about 20 ns before the ring started. They are now enabled by the regulator's run signal, and both outputs stay below 0.01% of vdd until run (startup bench).
+- **Buffer duty still moving after 40 periods.** A larger buffer variant moved its duty by 0.10 point between the last two windows (buffer bench). The bench now runs 80 periods.
 
 ## Benches
 
@@ -38,10 +55,17 @@ Each note gives what failed, the cause and the fix. All runs are schematic simul
 - **Start-up bench lost its vectors.** Once the deck ran an operating point to read the corner's Vsg, vectors made with `let` went into that analysis's plot and were gone after the first transient, so the run gave no figure. The deck now makes them in the constants plot.
 - **`.noise` results dropped by `.save`.** The noise spectra must be named in `.save`, and `.noise` needs an input source with an AC value of its own.
 
+- **Benches tied to a table of corners.** The decks read their band code, vc and the pass gate's Vsg from a table picked by vdd and temperature, so at tt and 1.62 V they took ss_cold's row. The rail then overshot to about 1.43 V and `channel` measured during that drift (433 MHz/V of pushing at tt and 1.62 V). Every bench now finds its state in its own run: settling passes at a coarse step, a band search and a vc solve, and a settling check on every figure.
+- **Secant on the gate drift diverged.** A secant on the pass gate's drift in 6.5 ns passes diverged (2127 to 2570 MHz), because the kick of the ring's start swamps the regulator's error in so short a pass (lo bench). The first point gets one 40 ns pass at a 4 ps step instead.
+- **Slow trials taken for dead rings.** The settling passes' test for a ring that runs too slowly marked slow ss trials as not running (lo bench). The pass window now spans the whole pass.
+- **Lost measure from a clamped vcg.** At ff_cold vcg was clamped near 0 and its average could fall below zero, which read as a lost measure (lo bench). Sentinels are now -1000, and each secant step is limited to 0.1 V.
+- **Pushing quantized by meas.** `meas` keeps about six digits, which is 0.1 to 1 ps of edge time beyond 100 ns, and pushing came in steps of 0.075 MHz (channel bench). Windows are now measured as trig/targ durations.
+- **Regulator ringing taken for settling.** The rail rings for about 65 ns after a 50 mV supply step, and two windows agreed at a turn of that ringing (channel bench). Two agreeing checks in a row are now needed.
+- **Drift between the two supplies.** A slow drift of 0.26 MHz between the first and last supply moved pushing at tt between 12.8 and 19.8 MHz/V (channel bench). The supply steps back after the inward step, and the two outer windows are averaged.
+- **noise plot names.** The search's transient runs renamed the noise plots, so a fixed plot name failed (noise bench). The deck uses `setplot previous`.
+- **Divide by zero at the vc limit.** With vc held at 0.1 V, lo's vc solve divided by zero on a faster core (lo bench). The solve is guarded, and a point that runs out of control range moves to the next code toward the channel.
+- **Core bench crashed on a dead ring.** A ring that did not oscillate ended the core bench with an error instead of a failing figure, and its settling check allowed 0.3% (about 7 MHz) between windows. A dead ring now gives 0 MHz and a failing margin, and the windows must agree to 1 MHz.
+
 ## Open
 
-The first two were seen in the waveforms of the start-up bench at tt (`doc/plots/startup_tt.png`, a 150 ns design copy of the deck), the third in the loop bench. None is fixed yet, and none breaks a row of the specification.
-
-- **Rail overshoot after hand-over.** vrail reaches about 1.2 V when the start-up path lets go at 1.1 V, then overshoots to about 1.48 V near 65 ns and settles within 1% only after about 100 ns. The ring runs up to 15% fast meanwhile. We have not confirmed the cause. The likely one is that the replica drive leaves the pass gate lower than the ring needs at a partial rail. Releasing the start-up path nearer 1.3 V or scaling the replica current to the ring's current at that rail are the candidate fixes.
-- **One output high before the ring runs.** The buffers are enabled with en, about 20 ns before the rail comes up, and their latch settles with lo_p high and lo_n low until the ring starts. The mixer sees one switch closed for that time.
 - **Rail offset after the pass device was widened.** The loop bench reads vrail 1.0 to 2.6 mV above 1.35 V over the corners (0.1 to 0.2%), against about 0.7 mV before. The 800 um pass device now runs at a Vsg of 0.42 to 0.75 V. We have not confirmed the cause; the likely one is the 5T OTA's systematic offset, now that the mirror's Vsg no longer matches the pass device's, and resizing the mirror would then remove it.
