@@ -23,6 +23,7 @@ btemp kelvin 0 v = temper + 273.15
 rvc vcstep vc 1k
 cvc vc 0 20p
 .include cells/cobring_delay.spice
+.include cells/cobring_bank.spice
 xcore vrail 0 vc level3 level2 level1 level0 vrail a3 b3 cobring_core
 cla a3 0 9f $ buffer input
 clb b3 0 9f $ buffer input

@@ -47,8 +47,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the core layout as a PNG.")
     parser.add_argument("gds", type=pathlib.Path)
     parser.add_argument("png", type=pathlib.Path)
-    parser.add_argument("--width", type=int, default=1000)
-    parser.add_argument("--height", type=int, default=900)
+    parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--height", type=int, default=720)
     options = parser.parse_args(argv)
     if not options.gds.is_file():
         print(f"plot_layout: missing {options.gds}", file=sys.stderr)
