@@ -28,7 +28,7 @@ lo: setup layout
 	signoff sim $(CONFIG) lo --corner tt
 
 # TESTS
-check: setup
+check: setup layout
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF

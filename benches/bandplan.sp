@@ -20,7 +20,7 @@ clb b3 0 5f
 * CODES AND CONTROL VOLTAGES
 * The open bank plates start at vrail and settle to their running level with a time constant
 * of about 8 ns. The frequency is read in the last 16 ns, in two windows of five periods that must
-* agree within 1 MHz, and a point that is still moving is run again with 24 ns more lead-in.
+* agree within 1 MHz, and a point that is still moving is run again with 24 ns more settling time.
 * A step is the frequency of one code less that of the next, and must be positive.
 let flast = vector(3)*0 - 1
 let min_step = 1e9

@@ -223,7 +223,7 @@ class Simulator:
             return self.results[key]
 
         # Size the run from the last frequency seen. A run that falls short is resized from its own
-        # period, and one whose windows still disagree is rerun with three times the lead-in.
+        # period, and one whose windows still disagree is rerun with three times the settling time.
         period = 1e-6 / self.last_mhz
         skip = self.skip
         for attempt in range(ATTEMPTS):
