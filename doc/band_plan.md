@@ -2,7 +2,7 @@
 
 The ring runs on a regulated 1.35 V rail, so its frequency spread over the corners comes from the devices, the MIM corner and the drawn wiring. The core is now drawn (`layout/cobring_core.py`), and every figure in this note comes from its C-only extraction (`signoff extract signoff/core.toml cobring_core`) unless it says schematic. The schematic core no longer carries wire estimates.
 
-![f(vc) of every code at each corner](plots/tuning.png)
+![f(vc) of every code at each corner, bandplan bench on the extracted core](plots/tuning.png)
 
 ## Choices
 
@@ -59,9 +59,17 @@ A fit to these points needs about a ring 1.7 times as wide with a bank twice as 
 
 ## Steps between codes
 
-The `bandplan` bench runs the core alone on an ideal 1.35 V rail, with 5 fF on a3 and b3, at every code and at vc = 0.1, 0.35, 0.65 and 1.2 V. It prints the smallest step between adjacent codes at the search voltage of 0.35 V (`min_step_mhz`) and over all four control voltages.
+The `bandplan` bench runs the core alone on an ideal 1.35 V rail, with 5 fF on a3 and b3, at every code and at vc = 0.1, 0.35 and 1.2 V. It prints the smallest step between adjacent codes at the search voltage of 0.35 V (`min_step_mhz`) and over all four control voltages.
 
-BANDPLAN_TABLE
+| corner | code 0 at vc 1.2 V (MHz) | code 15 at vc 0.1 V (MHz) | smallest step at 0.35 V (MHz) | step 7 to 8 at 0.35 V (MHz) | smallest step over all three vc (MHz) |
+|---|---|---|---|---|---|
+| tt | 3016 | 1605 | 35.6 (code 14 to 15) | 66.1 | 33.2 (code 14 to 15, vc 0.1 V) |
+| ss_hot | 2584 | 1319 | 33.6 (code 14 to 15) | 76.2 | 31.6 (code 14 to 15, vc 0.1 V) |
+| ss_cold | 2110 | 991 | 26.2 (code 14 to 15) | 51.9 | 24.4 (code 14 to 15, vc 0.1 V) |
+| ff_hot | 3867 | 2384 | 42.2 (code 14 to 15) | 76.8 | 40.5 (code 14 to 15, vc 0.1 V) |
+| ff_cold | 3536 | 1983 | 36.7 (code 14 to 15) | 77.4 | 34.2 (code 14 to 15, vc 0.1 V) |
+
+These are from `signoff sim signoff/cobring.toml bandplan --corner C` at each of the five corners (extracted core). Every adjacent step is positive at every corner, at the search voltage and at both ends of the control range. The smallest step is the last one, from code 14 to 15, and the 7 to 8 carry is now 52 to 77 MHz. The bench's lighter load (5 fF against the buffer's input stage) makes its figures a little faster than the core bench's, for example 2384 against 2370 MHz for code 15 at ff_hot.
 
 ## Tuned points of the whole LO
 
