@@ -40,49 +40,70 @@ xmn2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 .ic v(xdut.xldo.gate)={vdd} v(xdut.vrail)=0 v(xdut.run)=0
 
 * Only the last 30 ns before the step and the 200 ns after it are kept.
-.tran 5p {tstop} {tstart}
 .save v(xdut.xldo.ramp) v(xdut.xldo.fb) v(xdut.vrail) v(lo_p)
 
 .control
-run
-let early = tstep - 15n
-let earlier = tstep - 30n
-let late = tstop - 20n
 
-* RING RUNNING
-* A stopped ring leaves the regulator unloaded, so its record is not judged.
-let lo_high = -1
-let lo_low = -1
-meas tran lo_high max v(lo_p) from=$&late to=$&tstop
-meas tran lo_low min v(lo_p) from=$&late to=$&tstop
-let lo_swing_pct = 100 * (lo_high - lo_low) / @vsup[dc]
-if lo_high < 0 | lo_swing_pct < 80
-  echo "loop: the ring is not running, no step record written"
-  print lo_swing_pct
-  quit 1
+* SETTLE, THEN STEP
+* A rail that still moves before the step moves the step 200 ns later, up to twice, so a slow
+* corner keeps its record. The step time reaches the sources through alterparam.
+let step_at = tstep
+let tries = 0
+let recorded = 0
+while tries < 3
+  let stop_at = step_at + 200n
+  let start_at = step_at - 30n
+  if tries > 0
+    alterparam tstep = $&step_at
+    reset
+  end
+  tran 5p $&stop_at $&start_at
+  let early = step_at - 15n
+  let earlier = step_at - 30n
+  let late = stop_at - 20n
+
+  * RING RUNNING
+  * A stopped ring leaves the regulator unloaded, so its record is not judged.
+  let lo_high = -1
+  let lo_low = -1
+  meas tran lo_high max v(lo_p) from=$&late to=$&stop_at
+  meas tran lo_low min v(lo_p) from=$&late to=$&stop_at
+  let lo_swing_pct = 100 * (lo_high - lo_low) / @vsup[dc]
+  if lo_high < 0 | lo_swing_pct < 80
+    echo "loop: the ring is not running, no step record written"
+    print lo_swing_pct
+    quit 1
+  end
+
+  * RAIL AROUND THE STEP
+  let rail_before = -1
+  let rail_pre = -1
+  meas tran rail_before avg v(xdut.vrail) from=$&earlier to=$&early
+  meas tran rail_pre avg v(xdut.vrail) from=$&early to=$&step_at
+  let rail_drift_mv = (rail_pre - rail_before) * 1e3
+  if rail_before > 0 & rail_pre > 0 & abs(rail_drift_mv) <= 0.1
+    let recorded = 1
+    break
+  end
+  echo "loop: the rail still moves before the step at $&step_at s"
+  let step_at = step_at + 200n
+  let tries = tries + 1
 end
-
-* RAIL AROUND THE STEP
-* The record is only judged once the rail has settled from the cold start.
-let rail_before = -1
-let rail_pre = -1
-let rail_post = -1
-meas tran rail_before avg v(xdut.vrail) from=$&earlier to=$&early
-meas tran rail_pre avg v(xdut.vrail) from=$&early to=$&tstep
-let rail_drift_mv = (rail_pre - rail_before) * 1e3
-if rail_before < 0 | rail_pre < 0 | abs(rail_drift_mv) > 0.1
+if recorded = 0
   echo "loop: the rail still moves before the step, no step record written"
   print rail_drift_mv
   quit 1
 end
-meas tran rail_post avg v(xdut.vrail) from=$&late to=$&tstop
+let rail_post = -1
+meas tran rail_post avg v(xdut.vrail) from=$&late to=$&stop_at
 if rail_post < 0
   echo "loop: no rail after the step, no step record written"
   quit 1
 end
 let rail_offset_mv = (rail_pre - 1.35) * 1e3
 let rail_step_mv = (rail_post - rail_pre) * 1e3
-print rail_offset_mv rail_step_mv rail_drift_mv
+let step_ns = step_at * 1e9
+print rail_offset_mv rail_step_mv rail_drift_mv step_ns
 
 * The OTA's own reference input is recorded, because vref reaches it through the soft-start filter.
 wrdata loop.txt v(xdut.xldo.ramp) v(xdut.xldo.fb)

@@ -183,7 +183,7 @@ Cases for the drawn core
      - CI time with settled benches, the model and the faults
      - serious
      - Coarse-step settling passes, the layout and core faults in ``signoff/core.toml``, main run and fault phase timed apart
-     - The README records both configurations' times from the last whole run
+     - Not met. In the last whole run ``signoff/cobring.toml`` took 240.6 CPU-minutes (59.4 minutes on 8 cores, shared with other runs), 3301 s of it the main run and 265 s the fault phase. ``channel`` costs 10 to 13 CPU-minutes a corner and the 31 ``lo`` runs about 50. The README records both configurations
    * - P4
      - The band bench with no corners cannot see each corner's fit, and a search that clears every bit never counts code 0
      - serious

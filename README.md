@@ -15,7 +15,37 @@ cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a sing
                            start-up hold                   cross-coupled
 ```
 
-@@RESULTS@@
+## Results
+
+The figures below are from one whole run of `.ci/run` on a clean clone (commit d30426f), which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers. A range gives the worst and best corner of the five, and the corner named is the worst. The model and the band-search logic are not built yet.
+
+| row | limit | figure | corner | view | run |
+|---|---|---|---|---|---|
+| lo_typical | 2400 to 2480 MHz | 2437.7 MHz (code 4, vc 0.40 V, found by the bench) | tt | extracted core | `lo`, cobring |
+| swing | at least 90% of vdd | 104.1 to 107.0%; no figure at ss_cold | ff_hot | extracted core | `channel`, cobring |
+| coverage | margin at least 0 MHz | -390.2 MHz at ss_cold; 21.5 to 71.2 MHz at the other four | ss_cold | extracted core | `channel`, cobring |
+| coverage_core | margin at least 0 MHz, core alone | -400.4 MHz at ss_cold; 30.5 to 75.6 MHz at the other four | ss_cold | extracted core | `core`, core |
+| kvco | 150 to 700 MHz/V | 246.6 to 496.0 MHz/V; no figure at ss_cold | ss_hot | extracted core | `channel`, cobring |
+| pushing | at most 30 MHz/V | 13.2 to 20.6 MHz/V, residues at most 0.049 MHz; no figure at ss_cold | ss_hot | extracted core | `channel`, cobring |
+| skew | -8 to 8 deg, mean +- 3 sigma | -3.65 to 2.94 deg | tt, 30 samples | extracted core | `lo`, cobring |
+| duty_p | 46 to 54%, mean +- 3 sigma | 49.32 to 51.03% | tt, 30 samples | extracted core | `lo`, cobring |
+| duty_n | 46 to 54%, mean +- 3 sigma | 49.42 to 51.01% | tt, 30 samples | extracted core | `lo`, cobring |
+| phase_margin | at least 55 deg | 66.8 to 79.0 deg | ff_cold | extracted core | `loop`, cobring |
+| startup | at most 400 ns | 29.1 to 79.5 ns | ss_cold | extracted core | `startup`, cobring |
+| supply_current | at most 7 mA | 5.03 mA | tt | extracted core | `lo`, cobring |
+| model_frequency | at most 2% | not built | | model | pending |
+| phase_noise (stretch) | at most -88 dBc/Hz | not measured in this run | | | `noise`, cobring |
+| band_bench, band_reset | 0 failures, 0 unknown outputs | not built | | logic | pending |
+| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not built | | logic | pending |
+| DRC, LVS, extraction of the core | zero errors, match, C only | pass | | layout | core |
+
+The drawn core cannot reach the channel at ss_cold: code 0 with vc at 1.2 V tops out near 2080 MHz, because the layout's wiring adds about 31 fF to every ring node (`doc/band_plan.md`). The coverage rows, and the swing, kvco and pushing rows that need the LO at 2440 MHz, therefore stay in `signoff/pending` at that corner. The stretch row phase_noise printed no figure, because signoff found that the noise deck never uses `{vdd}` (its rail is ideal). Start-up also prints the rail overshoot (0.09 to 1.32% against a design target of 3%) and the time after enable from which the LO stays within 1% of its final frequency (44 to 132 ns), at code 6 and vc 0.44 V.
+
+![the drawn ring core: delay cells along the axis, each node's bank above and below, band-level inverters and the vc divider on the right](doc/plots/core_layout.png)
+
+`doc/crossings.md` and `doc/mismatch.md` hold the runs outside CI: the crossing corners, and 30 mismatch samples at ss_hot and ff_cold.
+
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The runs end in SIGNOFF OPEN or FAIL today, because rows and parts in `signoff/pending` are not built or not met.
 
 ## Use
 

@@ -69,3 +69,6 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 ## Open
 
 - **Rail offset after the pass device was widened.** The loop bench reads vrail 1.0 to 2.6 mV above 1.35 V over the corners (0.1 to 0.2%), against about 0.7 mV before. The 800 um pass device now runs at a Vsg of 0.42 to 0.75 V. We have not confirmed the cause; the likely one is the 5T OTA's systematic offset, now that the mirror's Vsg no longer matches the pass device's, and resizing the mirror would then remove it.
+- **Unsettled lo samples at ff_cold.** In `make mismatch`, 8 of 30 samples at ff_cold stopped with "the run has not settled after 80 periods", with the frequency residue following the rail residue (lo bench, extracted core). The likely cause is the regulator's soft-start node, which the deck does not set by `.ic`. Not fixed yet.
+- **Regulator fault that stops its bench.** The planted fault that shrinks the regulator's feed-forward capacitor to 4 x 4 um dropped the phase margin at ff_cold to 52.0 deg, but at ss_cold the rail still moved 0.31 mV before the step and the loop bench could not measure, so the fault did not count (last whole run). The loop bench now moves its step 200 ns later, up to twice, while the rail still moves, and with the fault ss_cold then measures 57.3 deg at a step of 480 ns while ff_cold fails at 52.0 deg (loop bench, design runs of the faulted copy).
+
