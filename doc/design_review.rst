@@ -178,7 +178,7 @@ Cases for the drawn core
      - A planted circuit fault that stops the LO makes the bench exit, and a crash is no catch
      - serious
      - Faults move a figure while the bench completes; benches print a failing figure for a failure they can measure
-     - ``narrow_bank_switch`` moves the ``core`` margin at ff_hot from 30.5 to -444.2 MHz with the bench completing. It cannot count while coverage_core fails at ss_cold without it, so it is pending. ``small_bank_unit`` fails LVS. ``core`` prints 0 MHz for a dead ring (``tests/test_core.py``), and ``lo`` printed 2079 MHz at ss_cold where the channel is out of reach
+     - ``narrow_bank_switch`` moves the ``core`` margin at ff_hot from 30.5 to -444.2 MHz with the bench completing. It cannot count while coverage_core fails at ss_cold without it, so it is pending. ``small_bank_unit`` fails LVS. ``small_feedforward_cap`` in ``signoff/cobring.toml`` drops the loop's phase margin at ff_cold from 66.8 to 52.0 deg; in the last whole run it did not count, because at ss_cold the faulted rail had not settled by the step and the bench could not measure, and the loop bench now moves its step later until the rail has settled. ``core`` prints 0 MHz for a dead ring (``tests/test_core.py``), and ``lo`` printed 2079 MHz at ss_cold where the channel is out of reach
    * - P3
      - CI time with settled benches, the model and the faults
      - serious

@@ -83,4 +83,13 @@ make check     # tests of the measurement code
 
 `make signoff` runs `signoff run` on both configurations in `signoff/`, and `.ci/run` does what CI does: the tests, the layout, both sign-off runs and a print of `signoff/pending`. `make crossings` and `make mismatch` run the crossing corners and 30 mismatch samples at tt, ss_hot and ff_cold, outside CI. `make plots` redraws the layout plot.
 
-@@CITIME@@
+## CI time
+
+The last whole run of `.ci/run` (commit d30426f, on a clean clone) took 78.4 minutes on 8 cores and 288 CPU-minutes (user and system time of the runs and their ngspice processes). Other simulations shared the machine for most of it, so the times on 8 cores are longer than an idle machine gives.
+
+| configuration | main run | fault phase | whole run on 8 cores | CPU-minutes | verdict |
+|---|---|---|---|---|---|
+| `signoff/cobring.toml` | 3301 s | 265 s | 59.4 min | 240.6 | FAIL |
+| `signoff/core.toml` | 515 s | 608 s | 18.7 min | 47.5 | OPEN |
+
+This is far over the aim of 30 minutes. `channel` costs 10 to 13 CPU-minutes a corner, and the 31 runs of `lo` about 50. The cobring run failed on two items, which were mended after it: a pending row for `lo_typical` had nothing failing under it (the row is judged at tt only), and the regulator fault stopped the loop bench at ss_cold, where the faulted rail had not settled by the step. The loop bench now moves its step later until the rail has settled. A whole run has not been repeated since.
