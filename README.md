@@ -58,7 +58,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The runs en
 | band[3:0] | in | CMOS, vdd | higher code adds capacitance and lowers the frequency |
 | lo_p, lo_n | out | rail to rail | each drives two nfet_01v8 gates of 10/0.15 um |
 
-The band code must come from a search at the chip's own corner (the band-search logic is not built yet). `doc/band_plan.md` has the bank's steps and coverage on the drawn core, and the `lo` bench's typical point is code 7 with vc at 0.33 V.
+The band code must come from a search at the chip's own corner (the band-search logic is not built yet). `doc/band_plan.md` has the bank's steps and coverage on the drawn core, and the `lo` bench's typical point is code 4 with vc at 0.40 V, where the LO ran at 2438.2 MHz at tt (`signoff sim signoff/cobring.toml lo --corner tt --samples 0`, extracted core).
 
 ## Files
 

@@ -73,4 +73,4 @@ These are from `signoff sim signoff/cobring.toml bandplan --corner C` at each of
 
 ## Tuned points of the whole LO
 
-The `lo` and `channel` benches find their own band code and vc in their own run at every corner and supply. Their figures stand in the README's results table. The typical point of `lo` is code 7 with vc at 0.33 V, from which it searches when the LO starts outside 2400 to 2480 MHz. `startup` and `loop` run at code 6 and vc 0.44 V at every corner, a fixed point that is not tuned to the channel.
+The `lo` and `channel` benches find their own band code and vc in their own run at every corner and supply. Their figures stand in the README's results table. The typical point of `lo` is code 4 with vc at 0.40 V (2438.2 MHz at tt on the extracted core), from which it searches when the LO starts outside 2400 to 2480 MHz. The last whole run started from code 7 and 0.33 V, which the drawn core had made stale, and found code 4 and 0.40 V itself. `startup` and `loop` run at code 6 and vc 0.44 V at every corner, a fixed point that is not tuned to the channel.
