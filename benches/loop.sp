@@ -3,8 +3,7 @@ loop: ring-rail regulator step response with the ring running, for the loop's ph
 * STEP TIMING
 * The LO starts cold from en at 5 ns and settles before the step.
 .param tstep=280n dref=5m
-.param tstart={tstep - 30n} tstop={tstep + 200n}
-.csparam tstep={tstep} tstop={tstop}
+.csparam tstep={tstep}
 
 * FIXTURES
 * One fixed band code and control voltage at every corner.
