@@ -10,18 +10,14 @@ import shlex
 import subprocess
 import sys
 
-TARGET_MHZ = 2440.0
-CHANNEL_LOW_MHZ = 2400.0
-CHANNEL_HIGH_MHZ = 2480.0
-VC_MIN = 0.1
-VC_SEARCH = 0.35  # the tuning curves flatten above about 0.7 V, so this sits near mid-band in frequency
-VC_MAX = 1.2
+from tuning import (CODE_BITS, CODE_MAX, TARGET_MHZ, VC_MAX, VC_MIN, VC_SEARCH, TuningError, code_margin,
+                    cover_margin, neighbour_codes)
+from tuning import band_search as search_bands
+
 VC_STEP = 0.025  # half of the Kvco difference
 SUPPLY_MIN = 1.62
 SUPPLY_MAX = 1.98
 SUPPLY_STEP = 0.05
-CODE_BITS = 4
-CODE_MAX = 2 ** CODE_BITS - 1
 VC_TOLERANCE_MHZ = 2.0
 VC_RUNS = 4
 RAIL_V = 1.35
@@ -36,7 +32,7 @@ PUSH_SETTLE_MHZ = 0.05  # the pushing limit is 1.5 MHz over the 50 mV step
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-class ChannelError(Exception):
+class ChannelError(TuningError):
     pass
 
 
@@ -168,18 +164,6 @@ def push_result(values, vdd_before, vdd_after):
 
 # TUNING ARITHMETIC
 
-def search_step(code, bit, freq_mhz, target_mhz=TARGET_MHZ):
-    """Keep the trial bit while the frequency is at or above the target, because a higher code is slower."""
-    trial = code | (1 << bit)
-    return trial if freq_mhz >= target_mhz else code
-
-
-def nearer_code(code, freq_mhz, other_code, other_freq_mhz, target_mhz=TARGET_MHZ):
-    if abs(other_freq_mhz - target_mhz) < abs(freq_mhz - target_mhz):
-        return other_code
-    return code
-
-
 def secant_step(vc_low, f_low, vc_high, f_high, target_mhz=TARGET_MHZ):
     if f_high == f_low:
         return (vc_low + vc_high) / 2
@@ -203,18 +187,6 @@ def pushing(f_before_mhz, f_after_mhz, vdd_before, vdd_after):
     return abs((f_after_mhz - f_before_mhz) / (vdd_after - vdd_before))
 
 
-def code_margin(f_vc_min_mhz, f_vc_max_mhz):
-    return min(f_vc_max_mhz - CHANNEL_HIGH_MHZ, CHANNEL_LOW_MHZ - f_vc_min_mhz)
-
-
-def cover_margin(coverage):
-    """Best code and its margin; coverage maps code to (f at VC_MIN, f at VC_MAX)."""
-    if not coverage:
-        raise ChannelError("no codes for the coverage margin")
-    best = max(sorted(coverage), key=lambda code: code_margin(*coverage[code]))
-    return best, code_margin(*coverage[best])
-
-
 def swing_pct(swing_p_v, swing_n_v, vdd):
     return 100 * min(swing_p_v, swing_n_v) / vdd
 
@@ -229,16 +201,7 @@ def worst_residues(measurements):
 # TUNING SEQUENCE
 
 def band_search(measure, vdd, target_mhz=TARGET_MHZ):
-    code = 0
-    for bit in reversed(range(CODE_BITS)):
-        trial = code | (1 << bit)
-        code = search_step(code, bit, measure(trial, VC_SEARCH, vdd).freq_mhz, target_mhz)
-
-    # a plain search can stop one band short of the channel
-    if code < CODE_MAX:
-        code = nearer_code(code, measure(code, VC_SEARCH, vdd).freq_mhz,
-                           code + 1, measure(code + 1, VC_SEARCH, vdd).freq_mhz, target_mhz)
-    return code
+    return search_bands(lambda code, vc: measure(code, vc, vdd).freq_mhz, target_mhz)
 
 
 def reaches(coverage, code, target_mhz=TARGET_MHZ):
@@ -339,7 +302,7 @@ def tune(coarse, vdd, target_mhz=TARGET_MHZ, settled=None, push=None):
 
     # coverage of the searched code and its neighbours
     coverage = {}
-    for code in range(max(searched - 1, 0), min(searched + 1, CODE_MAX) + 1):
+    for code in neighbour_codes(searched):
         coverage[code] = (measure(code, VC_MIN, vdd).freq_mhz, measure(code, VC_MAX, vdd).freq_mhz)
     cover_code, margin = cover_margin(coverage)
 
@@ -424,8 +387,10 @@ xload_n2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 * START STATE
 * The operating point holds the ring's nodes and draws another current, so the pass gate, the
 * rail, the tuning node and the buffer gates start where the settling passes put them.
+* The divider's tap is left to the operating point: its units' mismatch moves it off rail / 1.5,
+* and the feed-forward capacitor then takes tens of ns to let a forced start go.
 .param vsg_ic={vsg} vcg_ic={vcg} ga_ic={ga} gb_ic={gb} rail_ic={rail}
-.ic v(xdut.xldo.gate)={{{vdd} - vsg_ic}} v(xdut.vrail)={{rail_ic}} v(xdut.xldo.fb)={{rail_ic / 1.5}} v(xdut.run)={vdd}
+.ic v(xdut.xldo.gate)={{{vdd} - vsg_ic}} v(xdut.vrail)={{rail_ic}} v(xdut.run)={vdd}
 + v(xdut.xcore.a1)=0 v(xdut.xcore.b1)={{rail_ic}} v(xdut.xcore.a2)={{rail_ic}} v(xdut.xcore.b2)=0
 + v(xdut.a3)=0.2 v(xdut.b3)=1.1
 + v(xdut.xcore.vcg)={{vcg_ic}} v(xdut.xbuf.ga)={{ga_ic}} v(xdut.xbuf.gb)={{gb_ic}}
@@ -688,6 +653,18 @@ while passes < pass_max
   end
   if abs(gb - gb_b) > 0.1
     let gb = gb_b + 0.1 * (gb - gb_b) / abs(gb - gb_b)
+  end
+  if ga < 0
+    let ga = 0
+  end
+  if ga > vdd_before
+    let ga = vdd_before
+  end
+  if gb < 0
+    let gb = 0
+  end
+  if gb > vdd_before
+    let gb = vdd_before
   end
   if vsg < 0.2
     let vsg = 0.2
@@ -1154,7 +1131,7 @@ def main(argv=None):
                      ("unsettled_freq_residue_mhz", f"{error.freq_residue_mhz:.4f}"),
                      ("unsettled_rail_residue_mv", f"{error.rail_residue_mv:.4f}")]
             failure = str(error)
-        except ChannelError as error:
+        except TuningError as error:
             log(f"failed: {error}")
             print(f"channel: {error}", file=sys.stderr)
             return 1

@@ -8,14 +8,9 @@ import shlex
 import subprocess
 import sys
 
-TARGET_MHZ = 2440.0
-CHANNEL_LOW_MHZ = 2400.0
-CHANNEL_HIGH_MHZ = 2480.0
-VC_SEARCH = 0.35
-VC_MIN = 0.1
-VC_MAX = 1.2
-CODE_BITS = 4
-CODE_MAX = 2 ** CODE_BITS - 1
+from tuning import (CODE_BITS, TARGET_MHZ, VC_MAX, VC_MIN, TuningError, band_search,
+                    cover_margin, neighbour_codes)
+
 RAIL_V = 1.35
 SETTLE_MHZ = 1.0             # largest change between the two measured windows
 LEAST_SWING = 0.5            # share of the rail that counts as running
@@ -25,7 +20,7 @@ RUN_TIMEOUT_S = 900
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-class CoreError(Exception):
+class CoreError(TuningError):
     pass
 
 
@@ -93,33 +88,10 @@ def parse_wrdata(text, name="v(a3)"):
     return times, values
 
 
-# TUNING ARITHMETIC
-
-def code_margin(f_vc_min_mhz, f_vc_max_mhz):
-    return min(f_vc_max_mhz - CHANNEL_HIGH_MHZ, CHANNEL_LOW_MHZ - f_vc_min_mhz)
-
-
-def cover_margin(coverage):
-    """Best code and its margin; coverage maps code to (f at VC_MIN, f at VC_MAX)."""
-    if not coverage:
-        raise CoreError("no codes for the coverage margin")
-    best = max(sorted(coverage), key=lambda code: code_margin(*coverage[code]))
-    return best, code_margin(*coverage[best])
-
-
-def band_search(measure, target_mhz=TARGET_MHZ):
-    """Keeps each trial bit while the frequency stays at or above the target, because a higher code is slower."""
-    code = 0
-    for bit in reversed(range(CODE_BITS)):
-        trial = code | (1 << bit)
-        if measure(trial, VC_SEARCH) >= target_mhz:
-            code = trial
-    return code
-
+# TUNING
 
 def neighbour_coverage(measure, code):
-    return {candidate: (measure(candidate, VC_MIN), measure(candidate, VC_MAX))
-            for candidate in range(max(code - 1, 0), min(code + 1, CODE_MAX) + 1)}
+    return {candidate: (measure(candidate, VC_MIN), measure(candidate, VC_MAX)) for candidate in neighbour_codes(code)}
 
 
 # SIMULATION
@@ -302,7 +274,7 @@ def main(argv=None):
             else:
                 searched = band_search(simulator)
                 lines = figures(searched, neighbour_coverage(simulator, searched))
-        except CoreError as error:
+        except TuningError as error:
             log(f"failed: {error}")
             print(f"core: {error}", file=sys.stderr)
             return 1

@@ -8,8 +8,10 @@ ren ens en 100
 * START STATE
 * The operating point holds the ring's nodes and draws another current, so the pass gate,
 * the tuning node and the buffer gates are started where the settling passes found them.
+* The divider's tap is left to the operating point: its units' mismatch moves it off rail / 1.5,
+* and the feed-forward capacitor then takes tens of ns to let a forced start go.
 .param vsg_ic=0.6 vcg_ic=0.264 ga_ic=0.9 gb_ic=0.9 rail_ic=1.35
-.ic v(xdut.xldo.gate)={vdd - vsg_ic} v(xdut.vrail)={rail_ic} v(xdut.xldo.fb)={rail_ic / 1.5} v(xdut.run)={vdd}
+.ic v(xdut.xldo.gate)={vdd - vsg_ic} v(xdut.vrail)={rail_ic} v(xdut.run)={vdd}
 + v(xdut.xcore.a1)=0 v(xdut.xcore.b1)=1.35 v(xdut.xcore.a2)=1.35 v(xdut.xcore.b2)=0 v(xdut.a3)=0.2 v(xdut.b3)=1.1
 + v(xdut.xcore.vcg)={vcg_ic} v(xdut.xbuf.ga)={ga_ic} v(xdut.xbuf.gb)={gb_ic}
 
@@ -312,6 +314,30 @@ while done = 0
       let gb_a = gb_b
       let drift_ga_a = drift_ga
       let drift_gb_a = drift_gb
+
+      * a secant across two nearly equal drifts can throw a node far off, so no node moves more
+      * than 0.1 V a pass and the buffer gates stay between ground and the supply
+      if abs(vcg - vcg_b) > 0.1
+        let vcg = vcg_b + 0.1 * (vcg - vcg_b) / abs(vcg - vcg_b)
+      end
+      if abs(ga - ga_b) > 0.1
+        let ga = ga_b + 0.1 * (ga - ga_b) / abs(ga - ga_b)
+      end
+      if abs(gb - gb_b) > 0.1
+        let gb = gb_b + 0.1 * (gb - gb_b) / abs(gb - gb_b)
+      end
+      if ga < 0
+        let ga = 0
+      end
+      if ga > supply
+        let ga = supply
+      end
+      if gb < 0
+        let gb = 0
+      end
+      if gb > supply
+        let gb = supply
+      end
       if vsg < 0.2
         let vsg = 0.2
       end

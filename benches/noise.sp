@@ -267,6 +267,10 @@ while pass < 6
   else
     let vcg_start = vcg_b - drift * (vcg_b - vcg_a) / (drift - drift_a)
   end
+  * a secant across two nearly equal drifts can throw the node far off
+  if abs(vcg_start - vcg_b) > 0.1
+    let vcg_start = vcg_b + 0.1 * (vcg_start - vcg_b) / abs(vcg_start - vcg_b)
+  end
   let vcg_a = vcg_b
   let drift_a = drift
   let pass = pass + 1

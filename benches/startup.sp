@@ -39,7 +39,7 @@ xmn2 mix lo_n mix 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 * The cold run holds these nodes at the zero they reach anyway with en low. The second run
 * puts the rail, run, the pass gate and the OTA's reference where the cold run left them, with
 * both ring sides in phase.
-.ic v(xdut.xldo.gate)={vdd - vsg_ic*railup} v(xdut.vrail)={rail_ic*railup} v(xdut.xldo.fb)={rail_ic*railup/1.5}
+.ic v(xdut.xldo.gate)={vdd - vsg_ic*railup} v(xdut.vrail)={rail_ic*railup}
 + v(xdut.xldo.ramp)={0.9*railup} v(xdut.run)={vdd*railup}
 + v(xdut.xcore.a1)=0 v(xdut.xcore.b1)=0 v(xdut.xcore.a2)={1.35*railup} v(xdut.xcore.b2)={1.35*railup}
 + v(xdut.a3)={0.2*railup} v(xdut.b3)={0.2*railup}

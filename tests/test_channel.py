@@ -125,18 +125,6 @@ def test_worst_residues_in_both_orders():
 
 # TUNING ARITHMETIC
 
-def test_search_step_keeps_bit_at_or_above_target():
-    assert channel.search_step(0b0100, 1, 2450.0) == 0b0110
-    assert channel.search_step(0b0100, 1, 2440.0) == 0b0110
-    assert channel.search_step(0b0100, 1, 2430.0) == 0b0100
-
-
-def test_nearer_code_both_orders():
-    assert channel.nearer_code(1, 2650.0, 2, 2430.0) == 2
-    assert channel.nearer_code(2, 2430.0, 1, 2650.0) == 2
-    assert channel.nearer_code(5, 2445.0, 6, 2420.0) == 5
-
-
 def test_kvco_and_sign():
     assert channel.kvco(2430.0, 2450.0) == pytest.approx(400.0)
     assert channel.kvco(2450.0, 2430.0) == pytest.approx(-400.0)
@@ -161,26 +149,6 @@ def test_pushing_magnitude():
     assert channel.pushing(2441.0, 2440.0, 1.8, 1.85) == pytest.approx(20.0)
     # a step down with the frequency falling is positive pushing of the same size
     assert channel.pushing(2441.0, 2440.0, 1.98, 1.93) == pytest.approx(20.0)
-
-
-def test_code_margin():
-    # short at the top: 2470 - 2480 = -10, then 2400 - 2300 = 100
-    assert channel.code_margin(2300.0, 2470.0) == pytest.approx(-10.0)
-    assert channel.code_margin(2380.0, 2600.0) == pytest.approx(20.0)
-
-
-def test_cover_margin_picks_best_in_both_orders():
-    low_best = {4: (2300.0, 2560.0), 5: (2250.0, 2500.0)}
-    high_best = {4: (2350.0, 2500.0), 5: (2250.0, 2560.0)}
-    assert channel.cover_margin(low_best) == (4, 80.0)
-    assert channel.cover_margin(high_best) == (5, 80.0)
-    assert channel.cover_margin(dict(reversed(list(low_best.items())))) == (4, 80.0)
-
-
-def test_cover_margin_negative_when_none_covers():
-    assert channel.cover_margin({3: (2420.0, 2600.0), 4: (2300.0, 2450.0)}) == (3, -20.0)
-    with pytest.raises(ChannelError):
-        channel.cover_margin({})
 
 
 # TUNING SEQUENCE

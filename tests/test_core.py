@@ -95,37 +95,6 @@ def test_short_or_broken_waveform_fails(text):
         core.parse_wrdata(text)
 
 
-# TUNING ARITHMETIC
-
-def test_code_margin_sign():
-    assert core.code_margin(2390.0, 2500.0) == pytest.approx(10.0)
-    assert core.code_margin(2410.0, 2500.0) == pytest.approx(-10.0)
-    assert core.code_margin(2300.0, 2470.0) == pytest.approx(-10.0)
-
-
-@pytest.mark.parametrize("coverage, best, margin", [
-    ({3: (2390.0, 2520.0), 4: (2370.0, 2495.0)}, 4, 15.0),
-    ({3: (2370.0, 2495.0), 4: (2390.0, 2520.0)}, 3, 15.0),
-    ({0: (2450.0, 2600.0), 1: (2300.0, 2420.0)}, 0, -50.0),
-    ({0: (2300.0, 2420.0), 1: (2450.0, 2600.0)}, 1, -50.0),
-])
-def test_cover_margin_takes_the_best_code(coverage, best, margin):
-    assert core.cover_margin(coverage) == (best, pytest.approx(margin))
-
-
-def test_cover_margin_needs_codes():
-    with pytest.raises(CoreError):
-        core.cover_margin({})
-
-
-@pytest.mark.parametrize("base, expected", [(2700.0, 4), (3100.0, 11), (2400.0, 0), (3500.0, 15)])
-def test_band_search(base, expected):
-    def measure(code, vc):
-        assert vc == core.VC_SEARCH
-        return base - 60.0 * code
-    assert core.band_search(measure) == expected
-
-
 # WHOLE BENCH ON A FAKE SIMULATOR
 
 def run_bench(tmp_path, mode):
