@@ -66,7 +66,7 @@ The band code must come from a search at the chip's own corner (the band-search 
 |---|---|
 | `cells/` | one subcircuit a block: `cobring_delay`, `cobring_bank`, `cobring_core` (which includes the first two), `cobring_ldo`, `cobring_buffer` and the top `cobring_lo` |
 | `layout/cobring_core.py` | the ring core's layout, drawn with klayout.db into `build/gds/cobring_core.gds` (`make layout`; the GDS is not committed) |
-| `benches/` | ngspice decks `lo`, `loop`, `startup`, `noise`, `bandplan`, `buffer`, `ldo` and the shared fixture of the whole LO; the channel search `channel.py`; the core-alone coverage bench `core.py`; the loop post script `loop_pm.py` |
+| `benches/` | ngspice decks `lo`, `loop`, `startup`, `noise`, `bandplan`, `buffer`, `ldo` and the shared fixture of the whole LO; the channel search `channel.py`; the core-alone coverage bench `core.py`; the band search and coverage arithmetic that both share, `tuning.py`; the loop post script `loop_pm.py` |
 | `signoff/` | `cobring.toml` (kind models, the whole LO), `core.toml` (kind analog, the drawn core: DRC, LVS, extraction and its coverage row), the locked limits they include, and `pending` |
 | `crossings/` | `crossings.toml`, the same cells and benches at the crossing corners, outside CI |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
