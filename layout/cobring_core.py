@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import pathlib
 import sys
 
@@ -36,7 +35,8 @@ PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
 METALS = [LI, M1, M2, M3, M4]
 CUTS = {LI: MCON, M1: VIA1, M2: VIA2, M3: VIA3}
 
-# cut size, cut space, enclosure below (narrow, wide side), enclosure above
+# cut size, cut space, enclosure below and above (narrow side, wide side); pads here take the
+# wide enclosure on all four sides
 CUT_RULES = {
     MCON: (0.17, 0.19, (0.0, 0.0), (0.03, 0.06)),
     VIA1: (0.15, 0.17, (0.055, 0.085), (0.055, 0.085)),
@@ -49,7 +49,6 @@ SD = 0.29             # source and drain length beside a gate
 ENDCAP = 0.13
 IMPLANT = 0.125
 LVT_MARGIN = 0.18
-WELL_MARGIN = 0.18
 STRAP = 0.26          # met1 strap over each source and drain
 MIM_MARGIN = 0.14
 SPLIT = 0.5           # share of a finger under each met1 strap of the ring devices and switches
@@ -59,7 +58,7 @@ def snap(value):
     return round(value * 200) / 200
 
 
-MIN_PAD = {M3: 0.5, M4: 0.5}
+MIN_PAD = {M3: 0.5, M4: 0.5}   # 0.5 um square meets the met3 and met4 minimum area
 
 
 class Drawing:
@@ -114,7 +113,7 @@ class Drawing:
             for j in range(rows):
                 self.box(cut, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
         upper = METALS[METALS.index(lower) + 1]
-        for metal, (narrow, wide) in ((lower, below), (upper, above)):
+        for metal, (_, wide) in ((lower, below), (upper, above)):
             least = MIN_PAD.get(metal, 0) if pad else 0
             grow_x = max(wide, (least - width) / 2)
             grow_y = max(wide, (least - height) / 2)
@@ -132,7 +131,7 @@ class Drawing:
 # DEVICES
 
 def contact_column(drawing, x, y0, y1):
-    """Licons up a source or drain, li over them."""
+    """Licons up a source or drain."""
     count = max(1, int((y1 - y0 - 0.12 + 0.17) // 0.34))
     span = count * 0.17 + (count - 1) * 0.17
     start = snap((y0 + y1) / 2 - span / 2)
@@ -156,10 +155,9 @@ class Mos:
     that runs to the y given for its terminal; the caller draws what the straps land on.
     """
 
-    def __init__(self, drawing, x0, y0, width, length, fingers, kind, lvt=False, bar="top",
-                 pad="left", source_to=None, drain_to=None, source_via=True, drain_via=True, cover=1.0):
+    def __init__(self, drawing, x0, y0, width, length, fingers, kind, *, source_to, drain_to, lvt=False,
+                 bar="top", pad="left", source_via=True, drain_via=True, cover=1.0):
         self.x0, self.y0 = x0, y0
-        self.width, self.length, self.fingers = width, length, fingers
         pitch = length + SD
         self.x1 = x0 + fingers * length + (fingers + 1) * SD
         self.y1 = y0 + width
@@ -210,15 +208,11 @@ class Mos:
             role.append(cx)
             target = source_to if k % 2 == 0 else drain_to
             use_via = source_via if k % 2 == 0 else drain_via
-            if target is None:
-                mcon_column(d, cx, l0 + 0.06, l1 - 0.06)
-                d.box(M1, cx - STRAP / 2, l0, cx + STRAP / 2, l1)
-                continue
 
-            # With cover under 1 each strap's met1 covers only the half of the finger towards its
-            # own exit and li carries the rest, so source and drain met1 never run side by side. This
-            # takes about 3 fF off a ring node. The li it adds (about 10 Ohm a strap in the inverter
-            # PMOS) is not in the C-only extraction.
+            # With cover under 1 each strap's met1 covers only its share of the finger towards its
+            # own exit, never less than two mcons, and li carries the rest, so source and drain met1
+            # overlap less. The li it adds (about 10 squares of 12.8 Ohm in the inverter PMOS) is not
+            # in the C-only extraction.
             reach = snap(min(l1 - l0, max(cover * (l1 - l0), 0.53)))
             if target > l1:
                 l0 = l1 - reach
@@ -229,9 +223,6 @@ class Mos:
             d.box(M1, cx - STRAP / 2, min(l0, end), cx + STRAP / 2, max(l1, end))
             if use_via:
                 d.box(VIA1, cx - 0.075, target - 0.075, cx + 0.075, target + 0.075)
-
-    def bbox(self):
-        return self.x0, self.y0, self.x1, self.y1
 
 
 def tap_strip(drawing, x0, x1, yc, kind, height=0.34):
@@ -397,7 +388,6 @@ def delay_half(d, cell, side):
     if first:
         hold_n = Mos(d, 12.2, ROW_B, HOLD_N_WIDTH, 0.15, 1, "n", bar="bottom", pad="right",
                      source_to=PTAP_B, drain_to=OUT_BUS, source_via=False, cover=SPLIT)
-        d.hwire(M2, xta.drains[-1], hold_n.drains[-1] + 0.16, OUT_BUS, 0.32)
 
     # input gates up to met4
     for pad in (xpa.pad, xna.pad):
@@ -412,7 +402,6 @@ def delay_half(d, cell, side):
     d.vwire(M4, 9.2, TA_BUS, y0 + 0.6, 0.4)
     d.hwire(M4, 8.4, 9.4, y0 + 0.45, 0.4)
 
-    # output up to the ring wire
     return xpa, xxa, xta, xna, (hold if first else None), (hold_n if first else None)
 
 
