@@ -97,12 +97,12 @@ Cases of the second review
      - Coverage and skew are judged on the schematic core, while the specification wants the extracted core
      - serious
      - Once the core is drawn, ``lo`` and ``channel`` must include the core extracted in the same run with the schematic buffers and regulator, and fail if it is missing
-     - Not built yet. The coverage and skew rows stay pending until the drawn core exists.
+     - Built. ``signoff/cobring.toml`` lists ``cobring_core`` with its layout and C-only parasitics, so ``lo``, ``channel``, ``loop`` and ``startup`` run the core extracted in the same run, and ``signoff/core.toml`` judges coverage_core on it. Coverage is met on the extracted core at four corners and unmet at ss_cold (``signoff/pending``).
    * - R2
      - A plain bit search can stop one band short of a band that covers the channel
      - serious
      - After the last bit, the count errors of the final code and the next higher code are compared and the smaller kept; the channel bench also tunes at the best-covering neighbour
-     - ``band_search`` and ``tuning_code`` in ``benches/channel.py``, with ``test_search_keeps_nearer_neighbour`` and ``test_tuning_code_takes_best_margin_in_both_orders``. The logic's own band search is not built yet, and its bench must check that the chosen band covers 2400 to 2480 MHz over vc.
+     - ``band_search`` in ``benches/tuning.py`` (shared by the channel and core benches) and ``tuning_code`` in ``benches/channel.py``, with ``test_band_search_takes_the_next_code_only_when_nearer``, ``test_search_keeps_nearer_neighbour`` and ``test_tuning_code_takes_best_margin_in_both_orders``. The logic's own band search is not built yet, and its bench must check that the chosen band covers 2400 to 2480 MHz over vc.
    * - R3
      - The vc divider loads the PLL loop filter, and the benches hide it behind a stiff source
      - serious

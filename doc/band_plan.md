@@ -14,7 +14,7 @@ The ring runs on a regulated 1.35 V rail, so its frequency spread over the corne
 
 ## Coverage on the drawn core
 
-The `core` bench searches the band bits with vc at 0.35 V and takes the best-covering code of the searched code and its neighbours. The core runs alone on an ideal 1.35 V rail, with the buffer's input stage on a3 and b3. The figures are from the sign-off run of `signoff run signoff/core.toml` (extracted).
+The `core` bench searches the band bits with vc at 0.35 V, keeps the nearer of the final code and the next higher one as the channel bench does, and takes the best-covering code of the searched code and its neighbours. The core runs alone on an ideal 1.35 V rail, with the buffer's input stage on a3 and b3. The figures are from the sign-off run of `signoff run signoff/core.toml` (extracted).
 
 | corner | best code | margin (MHz) | binding end |
 |---|---|---|---|

@@ -67,10 +67,11 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 - **Core bench crashed on a dead ring.** A ring that did not oscillate ended the core bench with an error instead of a failing figure, and its settling check allowed 0.3% (about 7 MHz) between windows. A dead ring now gives 0 MHz and a failing margin, and the windows must agree to 1 MHz.
 
 - **Buffer gate thrown to -43 V by a secant.** In a whole CI run, tt mismatch sample 25 of `lo` had not finished after 30 minutes. Two passes with nearly equal drifts of the buffer gate ga gave a secant step to about -43 V, which the deck then set by `.ic`, and ngspice made no progress after the operating point of that pass (lo bench, reproduced on that sample's deck with the sign-off run's ngspice settings). The buffer gates now move at most 0.1 V a pass and stay between ground and the supply, as the channel bench's already moved. With that limit, 30 of 30 tt samples gave figures (lo bench, before the next fix).
-- **Unsettled lo samples at ff_cold.** In `make mismatch`, 8 of 30 samples at ff_cold stopped with "the run has not settled after 80 periods", with the frequency residue following the rail residue. The decks set the divider's tap to rail / 1.5 by `.ic`, but the units' mismatch puts the tap a few mV elsewhere, and the 0.6 pF feed-forward capacitor lets a forced tap go only over tens of ns, which the regulator follows. Sample 4 gave no figure with the tap forced and settled in 48 periods without it (lo bench, that sample's deck). The tap is now left to the operating point in `lo`, `channel` and `startup`. The same sample also drove gb to 1.357 V, above the 1.35 V clamp that the first fix had put on the buffer gates, so the clamp is the supply.
+- **Unsettled lo samples at ff_cold.** In `make mismatch`, 8 of 30 samples at ff_cold stopped with "the run has not settled after 80 periods", with the frequency residue following the rail residue. The decks set the divider's tap to rail / 1.5 by `.ic`, but the units' mismatch puts the tap a few mV elsewhere, and the 0.6 pF feed-forward capacitor lets a forced tap go only over tens of ns, which the regulator follows. Sample 4 gave no figure with the tap forced and settled in 48 periods without it (lo bench, that sample's deck). The tap is now left to the operating point in `lo`, `channel` and `startup`. The same sample also drove gb to 1.357 V, above the 1.35 V clamp that the first fix had put on the buffer gates, so the clamp is the supply. With both fixes, `make mismatch` gave figures for 30 of 30 samples at tt, ss_hot and ff_cold (commit 4c2ac28).
+
+- **Regulator fault that stops its bench.** The planted fault that shrinks the regulator's feed-forward capacitor to 4 x 4 um dropped the phase margin at ff_cold to 52.0 deg, but at ss_cold the rail still moved 0.31 mV before the step and the loop bench could not measure, so the fault did not count (whole CI run of d30426f). The loop bench now moves its step 200 ns later, up to twice, while the rail still moves, and with the fault ss_cold then measures 57.3 deg at a step of 480 ns while ff_cold fails at 52.0 deg (loop bench, design runs of the faulted copy). In the next whole CI run (commit 7340fa4) the fault counted (faults 1 of 1).
 
 ## Open
 
 - **Rail offset after the pass device was widened.** The loop bench reads vrail 1.0 to 2.6 mV above 1.35 V over the corners (0.1 to 0.2%), against about 0.7 mV before. The 800 um pass device now runs at a Vsg of 0.42 to 0.75 V. We have not confirmed the cause; the likely one is the 5T OTA's systematic offset, now that the mirror's Vsg no longer matches the pass device's, and resizing the mirror would then remove it.
-- **Regulator fault that stops its bench.** The planted fault that shrinks the regulator's feed-forward capacitor to 4 x 4 um dropped the phase margin at ff_cold to 52.0 deg, but at ss_cold the rail still moved 0.31 mV before the step and the loop bench could not measure, so the fault did not count (last whole run). The loop bench now moves its step 200 ns later, up to twice, while the rail still moves, and with the fault ss_cold then measures 57.3 deg at a step of 480 ns while ff_cold fails at 52.0 deg (loop bench, design runs of the faulted copy).
-
+- **Buffer-gate passes that cycle.** At ss_hot, 4 of 30 `lo` samples (12, 15, 16 and 21) ran all eight settling passes at every point, 74 simulations against 20 for the others. The buffer gate's drift over a 6.5 ns pass is not monotonic in its start value there, so the secant's slope comes out positive and the start steps back and forth by the 0.1 V limit (0.705, 0.805, 0.905 V with the drift negative at each). The measured runs still settled and gave figures, so only time is lost. A secant slope of the wrong sign should fall back to a plain step along the drift. Not fixed yet.
