@@ -33,8 +33,10 @@ Both cold ss crossings miss the channel, for the reason that ss_cold does: code 
 | tt_hv | 37.0 | 0.05 | 50.7 | 2280 |
 | ss_cold_rc_low | 65.8 | 1.88 | 123.3 | 1630 |
 | ss_hot_rc_low | 38.0 | 0.37 | 84.0 | 2057 |
+| ff_hot_rc_high | 37.9 | 0.66 | 95.7 | 3059 |
+| ff_cold_rc_high | 40.5 | 0.24 | 90.1 | 2496 |
 
-Start-up holds its 400 ns row with a wide margin, and the rail overshoot stays under the 3% design target at every crossing that was run.
+The last two rows are from commit 4c2ac28, the others from d30426f. Start-up holds its 400 ns row with a wide margin at all eight crossings, and the rail overshoot stays under the 3% design target.
 
 ## Core alone
 
