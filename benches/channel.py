@@ -510,7 +510,6 @@ let limit = freq_limit
 let stage = 0
 let stages = 1
 let t_step = 0
-let k = 0
 
 * SETTLING PASSES
 if long_stop > 0
@@ -628,11 +627,19 @@ while passes < pass_max
     if abs(drift - drift_a) > 0.1u
       let vcg = vcg_b - drift * (vcg_b - vcg_a) / (drift - drift_a)
     end
-    if abs(drift_ga - drift_ga_a) > 1u
-      let ga = ga_b - drift_ga * (ga_b - ga_a) / (drift_ga - drift_ga_a)
+    * a buffer gate's drift over a pass is not always monotonic in its start, and a secant
+    * slope of the wrong sign steps back and forth, so such a step follows the drift instead
+    let ga = ga_b + 4 * drift_ga
+    if abs(drift_ga - drift_ga_a) > 1u & abs(ga_b - ga_a) > 1u
+      if (drift_ga - drift_ga_a) / (ga_b - ga_a) < 0
+        let ga = ga_b - drift_ga * (ga_b - ga_a) / (drift_ga - drift_ga_a)
+      end
     end
-    if abs(drift_gb - drift_gb_a) > 1u
-      let gb = gb_b - drift_gb * (gb_b - gb_a) / (drift_gb - drift_gb_a)
+    let gb = gb_b + 4 * drift_gb
+    if abs(drift_gb - drift_gb_a) > 1u & abs(gb_b - gb_a) > 1u
+      if (drift_gb - drift_gb_a) / (gb_b - gb_a) < 0
+        let gb = gb_b - drift_gb * (gb_b - gb_a) / (drift_gb - drift_gb_a)
+      end
     end
   end
   let vsg_a = vsg_b

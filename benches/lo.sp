@@ -82,7 +82,6 @@ let best_err = 1e9
 let f_coarse = -1
 let f_fine = -1
 let done = 0
-let fail = 0
 let simulations = 0
 let vsg_a = 0
 let error_a = 0
@@ -91,21 +90,16 @@ let drift_a = 0
 let vsg_b = 0
 let vcg_b = 0
 let error = 0
-let stage = 0
 let n = 0
-let n_stage = 0
 let half = 0
 let edge_b = 0
 let edge_c = 0
 let span = 1
-let vsg_drift = 0
 let g1 = 0
 let a1 = 0
 let a2 = 0
-let a3 = 0
 let b1 = 0
 let b2 = 0
-let b3 = 0
 let ga_a = 0
 let gb_a = 0
 let ga_b = 0
@@ -114,12 +108,7 @@ let drift_ga = 0
 let drift_gb = 0
 let drift_ga_a = 0
 let drift_gb_a = 0
-let g3 = 0
-let c3 = 0
-let r3 = 0
 let td = -1
-let d1 = 0
-let d2 = 0
 let rail = 1.35
 let g2 = 0
 let c1 = 0
@@ -133,12 +122,8 @@ let r2 = 0
 let ta = -1
 let tb = -1
 let tc = -1
-let p0 = -1
 let t1 = -1
 let t2 = -1
-let tl = -1
-let gamean = 0
-let gbmean = 0
 let freq_mhz = -1
 let duty_p_pct = -1
 let duty_n_pct = -1
@@ -299,11 +284,19 @@ while done = 0
         if abs(drift - drift_a) > 0.1u
           let vcg = vcg_b - drift * (vcg_b - vcg_a) / (drift - drift_a)
         end
-        if abs(drift_ga - drift_ga_a) > 1u
-          let ga = ga_b - drift_ga * (ga_b - ga_a) / (drift_ga - drift_ga_a)
+        * a buffer gate's drift over a pass is not always monotonic in its start, and a secant
+        * slope of the wrong sign steps back and forth, so such a step follows the drift instead
+        let ga = ga_b + 4 * drift_ga
+        if abs(drift_ga - drift_ga_a) > 1u & abs(ga_b - ga_a) > 1u
+          if (drift_ga - drift_ga_a) / (ga_b - ga_a) < 0
+            let ga = ga_b - drift_ga * (ga_b - ga_a) / (drift_ga - drift_ga_a)
+          end
         end
-        if abs(drift_gb - drift_gb_a) > 1u
-          let gb = gb_b - drift_gb * (gb_b - gb_a) / (drift_gb - drift_gb_a)
+        let gb = gb_b + 4 * drift_gb
+        if abs(drift_gb - drift_gb_a) > 1u & abs(gb_b - gb_a) > 1u
+          if (drift_gb - drift_gb_a) / (gb_b - gb_a) < 0
+            let gb = gb_b - drift_gb * (gb_b - gb_a) / (drift_gb - drift_gb_a)
+          end
         end
       end
       let vsg_a = vsg_b
