@@ -21,11 +21,11 @@ The figures below are from one whole run of `.ci/run` on a clean clone (commit d
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| lo_typical | 2400 to 2480 MHz | 2437.7 MHz (code 4, vc 0.40 V, found by the bench) | tt | extracted core | `lo`, cobring |
+| lo_typical | 2400 to 2480 MHz | 2438.2 MHz (code 4, vc 0.40 V, found by the bench) | tt | extracted core | `lo`, cobring |
 | swing | at least 90% of vdd | 104.1 to 107.0%; no figure at ss_cold | ff_hot | extracted core | `channel`, cobring |
 | coverage | margin at least 0 MHz | -390.2 MHz at ss_cold; 21.5 to 71.2 MHz at the other four | ss_cold | extracted core | `channel`, cobring |
 | coverage_core | margin at least 0 MHz, core alone | -400.4 MHz at ss_cold; 30.5 to 75.6 MHz at the other four | ss_cold | extracted core | `core`, core |
-| kvco | 150 to 700 MHz/V | 246.6 to 496.0 MHz/V; no figure at ss_cold | ss_hot | extracted core | `channel`, cobring |
+| kvco | 150 to 700 MHz/V | 246.6 to 494.8 MHz/V; no figure at ss_cold | ss_hot | extracted core | `channel`, cobring |
 | pushing | at most 30 MHz/V | 13.2 to 20.6 MHz/V, residues at most 0.049 MHz; no figure at ss_cold | ss_hot | extracted core | `channel`, cobring |
 | skew | -8 to 8 deg, mean +- 3 sigma | -3.65 to 2.94 deg | tt, 30 samples | extracted core | `lo`, cobring |
 | duty_p | 46 to 54%, mean +- 3 sigma | 49.32 to 51.03% | tt, 30 samples | extracted core | `lo`, cobring |
@@ -43,7 +43,7 @@ The drawn core cannot reach the channel at ss_cold: code 0 with vc at 1.2 V tops
 
 ![the drawn ring core: delay cells along the axis, each node's bank above and below, band-level inverters and the vc divider on the right](doc/plots/core_layout.png)
 
-`doc/crossings.md` and `doc/mismatch.md` hold the runs outside CI: the crossing corners, and 30 mismatch samples at ss_hot and ff_cold.
+`doc/crossings.md` and `doc/mismatch.md` hold the runs outside CI: the whole LO and each block alone at the eight crossing corners, and 30 mismatch samples at tt, ss_hot and ff_cold. The crossings found two things that no row of the specification covers: the regulator leaks about 165 uA when off at hot ff, and the buffers put up to 2.07 V on the mixer gates at 1.98 V.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The runs end in SIGNOFF OPEN or FAIL today, because rows and parts in `signoff/pending` are not built or not met.
 

@@ -71,7 +71,8 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 
 - **Regulator fault that stops its bench.** The planted fault that shrinks the regulator's feed-forward capacitor to 4 x 4 um dropped the phase margin at ff_cold to 52.0 deg, but at ss_cold the rail still moved 0.31 mV before the step and the loop bench could not measure, so the fault did not count (whole CI run of d30426f). The loop bench now moves its step 200 ns later, up to twice, while the rail still moves, and with the fault ss_cold then measures 57.3 deg at a step of 480 ns while ff_cold fails at 52.0 deg (loop bench, design runs of the faulted copy). In the next whole CI run (commit 7340fa4) the fault counted (faults 1 of 1).
 
+- **Buffer-gate passes that cycle.** At ss_hot, 4 of 30 `lo` samples (12, 15, 16 and 21) ran all eight settling passes at every point, 74 simulations against 20 for the others. The buffer gate's drift over a 6.5 ns pass is not monotonic in its start value there, so the secant's slope came out positive and the start stepped back and forth by the 0.1 V limit (0.705, 0.805, 0.905 V with the drift negative at each). The measured runs still settled and gave figures, so only time was lost. A secant slope of the wrong sign now falls back to a plain step along the drift, and the ss_hot samples take 20 to 22 simulations (`make mismatch`, commit 0267f7f).
+
 ## Open
 
 - **Rail offset after the pass device was widened.** The loop bench reads vrail 1.0 to 2.6 mV above 1.35 V over the corners (0.1 to 0.2%), against about 0.7 mV before. The 800 um pass device now runs at a Vsg of 0.42 to 0.75 V. We have not confirmed the cause; the likely one is the 5T OTA's systematic offset, now that the mirror's Vsg no longer matches the pass device's, and resizing the mirror would then remove it.
-- **Buffer-gate passes that cycle.** At ss_hot, 4 of 30 `lo` samples (12, 15, 16 and 21) ran all eight settling passes at every point, 74 simulations against 20 for the others. The buffer gate's drift over a 6.5 ns pass is not monotonic in its start value there, so the secant's slope comes out positive and the start steps back and forth by the 0.1 V limit (0.705, 0.805, 0.905 V with the drift negative at each). The measured runs still settled and gave figures, so only time is lost. A secant slope of the wrong sign should fall back to a plain step along the drift. Not fixed yet.
