@@ -17,7 +17,7 @@ cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a sing
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on a clean clone (commit d30426f), which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers. A range gives the worst and best corner of the five, and the corner named is the worst. The model and the band-search logic are not built yet.
+The figures below are from one whole run of `.ci/run` on a clean clone (commit 2472d58), which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers. A range gives the worst and best corner of the five, and the corner named is the worst. The model and the band-search logic are not built yet.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
@@ -25,9 +25,9 @@ The figures below are from one whole run of `.ci/run` on a clean clone (commit d
 | swing | at least 90% of vdd | 104.1 to 107.0%; no figure at ss_cold | ff_hot | extracted core | `channel`, cobring |
 | coverage | margin at least 0 MHz | -390.2 MHz at ss_cold; 21.5 to 71.2 MHz at the other four | ss_cold | extracted core | `channel`, cobring |
 | coverage_core | margin at least 0 MHz, core alone | -400.4 MHz at ss_cold; 30.5 to 75.6 MHz at the other four | ss_cold | extracted core | `core`, core |
-| kvco | 150 to 700 MHz/V | 246.6 to 494.8 MHz/V; no figure at ss_cold | ss_hot | extracted core | `channel`, cobring |
-| pushing | at most 30 MHz/V | 13.2 to 20.6 MHz/V, residues at most 0.049 MHz; no figure at ss_cold | ss_hot | extracted core | `channel`, cobring |
-| skew | -8 to 8 deg, mean +- 3 sigma | -3.65 to 2.94 deg | tt, 30 samples | extracted core | `lo`, cobring |
+| kvco | 150 to 700 MHz/V | 246.6 to 496.4 MHz/V; no figure at ss_cold | ss_hot | extracted core | `channel`, cobring |
+| pushing | at most 30 MHz/V | 13.2 to 20.1 MHz/V, residues at most 0.048 MHz; no figure at ss_cold | ss_hot | extracted core | `channel`, cobring |
+| skew | -8 to 8 deg, mean +- 3 sigma | -3.67 to 2.92 deg | tt, 30 samples | extracted core | `lo`, cobring |
 | duty_p | 46 to 54%, mean +- 3 sigma | 49.32 to 51.03% | tt, 30 samples | extracted core | `lo`, cobring |
 | duty_n | 46 to 54%, mean +- 3 sigma | 49.42 to 51.01% | tt, 30 samples | extracted core | `lo`, cobring |
 | phase_margin | at least 55 deg | 66.8 to 79.0 deg | ff_cold | extracted core | `loop`, cobring |
@@ -85,11 +85,11 @@ make check     # tests of the measurement code
 
 ## CI time
 
-The last whole run of `.ci/run` (commit d30426f, on a clean clone) took 78.4 minutes on 8 cores and 288 CPU-minutes (user and system time of the runs and their ngspice processes). Other simulations shared the machine for most of it, so the times on 8 cores are longer than an idle machine gives.
+The last whole run of `.ci/run` (commit 2472d58, on a clean clone of an otherwise idle machine) took 33.6 minutes on 8 cores and 215 CPU-minutes (user and system time of the runs and their ngspice processes). The two configurations run at once and share the cores.
 
 | configuration | main run | fault phase | whole run on 8 cores | CPU-minutes | verdict |
 |---|---|---|---|---|---|
-| `signoff/cobring.toml` | 3301 s | 265 s | 59.4 min | 240.6 | FAIL |
-| `signoff/core.toml` | 515 s | 608 s | 18.7 min | 47.5 | OPEN |
+| `signoff/cobring.toml` | 1616 s | 392 s | 33.5 min | 163.4 | OPEN |
+| `signoff/core.toml` | 749 s | 708 s | 24.3 min | 52.0 | OPEN |
 
-This is far over the aim of 30 minutes. `channel` costs 10 to 13 CPU-minutes a corner, and the 31 runs of `lo` about 50. The cobring run failed on two items, which were mended after it: a pending row for `lo_typical` had nothing failing under it (the row is judged at tt only), and the regulator fault stopped the loop bench at ss_cold, where the faulted rail had not settled by the step. The loop bench now moves its step later until the rail has settled. A whole run has not been repeated since.
+This is still over the aim of 30 minutes. `channel` costs 8.3 to 10.5 CPU-minutes a corner (4.3 at ss_cold, where it stops after the coverage search), the 31 runs of `lo` take 64 minutes of run time between them on the shared cores, and `startup`, which starts last, ends the main run about 27 minutes in.
