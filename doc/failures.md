@@ -76,4 +76,4 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 ## Open
 
 - **Rail offset after the pass device was widened.** The loop bench reads vrail 1.0 to 2.6 mV above 1.35 V over the corners (0.1 to 0.2%), against about 0.7 mV before. The 800 um pass device now runs at a Vsg of 0.42 to 0.75 V. We have not confirmed the cause; the likely one is the 5T OTA's systematic offset, now that the mirror's Vsg no longer matches the pass device's, and resizing the mirror would then remove it.
-- **Buffer gates settle far apart.** The two halves of the buffer are drawn alike, yet their duty-feedback gates settle about 0.7 V apart at tt (ga 0.56 V and gb 1.26 V in the `lo` bench's passes), and one ff_cold sample drove gb to 1.357 V. Duty and skew still hold at every corner and over the mismatch samples. The likely cause is that the two cross-coupled latches force the outputs to be complementary, so both duty loops regulate the same quantity and the common mode of the two gates is left to second-order effects. We have not confirmed it; a shared common-mode reference for the two gates would then remove it.
+- **Buffer gates settle far apart.** The two halves of the buffer are alike, yet their duty-feedback gates settle about 0.7 V apart at tt (ga 0.56 V and gb 1.26 V in the `lo` bench's passes), and one ff_cold sample drove gb to 1.357 V. Duty and skew still hold at every corner and over the mismatch samples. The likely cause is that the two cross-coupled latches force the outputs to be complementary, so both duty loops regulate the same quantity and the common mode of the two gates is left to second-order effects. We have not confirmed it; a shared common-mode reference for the two gates would then remove it.
