@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 from tuning import (CODE_BITS, CODE_MAX, TARGET_MHZ, VC_MAX, VC_MIN, VC_SEARCH, TuningError, code_margin,
-                    cover_margin, neighbour_codes)
+                    cover_margin, neighbour_coverage)
 from tuning import band_search as search_bands
 
 VC_STEP = 0.025  # half of the Kvco difference
@@ -301,9 +301,7 @@ def tune(coarse, vdd, target_mhz=TARGET_MHZ, settled=None, push=None):
     searched = band_search(search, vdd, target_mhz)
 
     # coverage of the searched code and its neighbours
-    coverage = {}
-    for code in neighbour_codes(searched):
-        coverage[code] = (measure(code, VC_MIN, vdd).freq_mhz, measure(code, VC_MAX, vdd).freq_mhz)
+    coverage = neighbour_coverage(lambda code, vc: measure(code, vc, vdd).freq_mhz, searched)
     cover_code, margin = cover_margin(coverage)
 
     # control voltage for the channel

@@ -8,8 +8,7 @@ import shlex
 import subprocess
 import sys
 
-from tuning import (CODE_BITS, TARGET_MHZ, VC_MAX, VC_MIN, TuningError, band_search,
-                    cover_margin, neighbour_codes)
+from tuning import CODE_BITS, TARGET_MHZ, TuningError, band_search, cover_margin, neighbour_coverage
 
 RAIL_V = 1.35
 SETTLE_MHZ = 1.0             # largest change between the two measured windows
@@ -86,12 +85,6 @@ def parse_wrdata(text, name="v(a3)"):
     if any(b <= a for a, b in zip(times, times[1:])):
         raise CoreError("waveform time is not increasing")
     return times, values
-
-
-# TUNING
-
-def neighbour_coverage(measure, code):
-    return {candidate: (measure(candidate, VC_MIN), measure(candidate, VC_MAX)) for candidate in neighbour_codes(code)}
 
 
 # SIMULATION

@@ -1,11 +1,3 @@
-"""Band plan arithmetic shared by the channel and core benches.
-
-A higher band code adds capacitance and so runs slower. The search keeps each trial bit while the
-frequency at the search voltage stays at or above the target, then keeps the nearer of the final
-code and the next higher one. A code covers the channel when its range over vc spans 2400 to
-2480 MHz; its margin is the smaller overshoot at the two ends.
-"""
-
 TARGET_MHZ = 2440.0
 CHANNEL_LOW_MHZ = 2400.0
 CHANNEL_HIGH_MHZ = 2480.0
@@ -35,6 +27,9 @@ def nearer_code(code, freq_mhz, other_code, other_freq_mhz, target_mhz=TARGET_MH
 def band_search(measure, target_mhz=TARGET_MHZ):
     """Successive approximation on measure(code, vc) -> MHz at the search voltage.
 
+    A higher code adds capacitance and runs slower, so each trial bit is kept while the frequency
+    stays at or above the target.
+
     A plain search can stop one band short of the channel, so after the last bit the final code
     and the next higher one are both measured and the nearer kept.
     """
@@ -63,3 +58,8 @@ def cover_margin(coverage):
 def neighbour_codes(code):
     """The code and the codes on either side of it, within the bank."""
     return list(range(max(code - 1, 0), min(code + 1, CODE_MAX) + 1))
+
+
+def neighbour_coverage(measure, code):
+    """Frequency at VC_MIN and VC_MAX of the code and its neighbours, from measure(code, vc) -> MHz."""
+    return {candidate: (measure(candidate, VC_MIN), measure(candidate, VC_MAX)) for candidate in neighbour_codes(code)}

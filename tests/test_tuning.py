@@ -71,3 +71,10 @@ def test_neighbour_codes_stay_in_the_bank():
     assert tuning.neighbour_codes(0) == [0, 1]
     assert tuning.neighbour_codes(7) == [6, 7, 8]
     assert tuning.neighbour_codes(15) == [14, 15]
+
+
+def test_neighbour_coverage_measures_both_ends_of_each_code():
+    def measure(code, vc):
+        return 3000.0 - 60.0 * code + (100.0 if vc == tuning.VC_MAX else 0.0)
+    assert tuning.neighbour_coverage(measure, 0) == {0: (3000.0, 3100.0), 1: (2940.0, 3040.0)}
+    assert tuning.neighbour_coverage(measure, 15) == {14: (2160.0, 2260.0), 15: (2100.0, 2200.0)}

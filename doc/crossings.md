@@ -2,7 +2,7 @@
 
 The five corners of the specification pair ss with 1.62 V and ff with 1.98 V, and put the passives at the transistors' own corner. The crossing corners in `crossings/crossings.toml` break those pairings: ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, tt at 1.62 V and at 1.98 V, and the passives against the transistors (ss with res and cap low, ff with res and cap high, each at its corner's supply and temperature). CI does not run them.
 
-`make crossings` runs `signoff sim crossings/crossings.toml core ldo buffer lo startup` at the eight corners with no mismatch. Every run below is on the extracted core with the schematic regulator and buffers. The tables come from three sittings: `lo` at all eight corners and `startup` at six were run on commit d30426f; `core`, `ldo` and `buffer` at the remaining corners were run on commit 4c2ac28 (`signoff sim crossings/crossings.toml core` and `... ldo buffer`, with `--corner` naming the corners), and `startup` at ff_hot_rc_high and ff_cold_rc_high on commit 5c03ed8, whose core layout has the same geometry. Between the two commits the circuits did not change, but `lo` and `startup` no longer force the regulator's divider tap by `.ic` (see the failure notes), so their older figures come from runs that started the regulator slightly differently.
+`make crossings` runs `signoff sim crossings/crossings.toml core ldo buffer lo startup` at the eight corners with no mismatch. `lo`, `startup` and `core` run the extracted core (`lo` and `startup` with the schematic regulator and buffers), and `ldo` and `buffer` run their schematic block alone. The tables come from three sittings: `lo` at all eight corners and `startup` at six were run on commit d30426f; `core`, `ldo` and `buffer` at the remaining corners were run on commit 4c2ac28 (`signoff sim crossings/crossings.toml core` and `... ldo buffer`, with `--corner` naming the corners), and `startup` at ff_hot_rc_high and ff_cold_rc_high on commit 5c03ed8, whose core layout has the same geometry. Between the two commits the circuits did not change, but `lo` and `startup` no longer force the regulator's divider tap by `.ic` (see the failure notes), so their older figures come from runs that started the regulator slightly differently.
 
 ## Whole LO
 
