@@ -17,7 +17,7 @@ cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a sing
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on a clean clone (commit 2472d58), which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers. A range gives the worst and best corner of the five, and the corner named is the worst. The model and the band-search logic are not built yet.
+The figures below are from one whole run of `.ci/run` on a clean clone (commit 0a3c480), which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers. A range gives the worst and best corner of the five, and the corner named is the worst. The model and the band-search logic are not built yet.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
@@ -85,11 +85,11 @@ make check     # tests of the measurement code
 
 ## CI time
 
-The last whole run of `.ci/run` (commit 2472d58, on a clean clone of an otherwise idle machine) took 33.6 minutes on 8 cores and 215 CPU-minutes (user and system time of the runs and their ngspice processes). The two configurations run at once and share the cores.
+The last whole run of `.ci/run` (commit 0a3c480, on a clean clone of an otherwise idle machine) took 36.0 minutes on 8 cores and 230 CPU-minutes (user and system time of the runs and their ngspice processes). The two configurations run at once and share the cores.
 
 | configuration | main run | fault phase | whole run on 8 cores | CPU-minutes | verdict |
 |---|---|---|---|---|---|
-| `signoff/cobring.toml` | 1616 s | 392 s | 33.5 min | 163.4 | OPEN |
-| `signoff/core.toml` | 749 s | 708 s | 24.3 min | 52.0 | OPEN |
+| `signoff/cobring.toml` | 1735 s | 419 s | 35.9 min | 175.6 | OPEN |
+| `signoff/core.toml` | 748 s | 803 s | 25.9 min | 54.5 | OPEN |
 
-This is still over the aim of 30 minutes. `channel` costs 8.3 to 10.5 CPU-minutes a corner (4.3 at ss_cold, where it stops after the coverage search), the 31 runs of `lo` take 64 minutes of run time between them on the shared cores, and `startup`, which starts last, ends the main run about 27 minutes in.
+This is still over the aim of 30 minutes. `channel` costs 8.0 to 10.7 CPU-minutes a corner (4.0 at ss_cold, where it stops after the coverage search), the 31 runs of `lo` take 66 minutes of run time between them on the shared cores, and `startup`, which starts last, ends the main run about 29 minutes in.
