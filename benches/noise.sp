@@ -31,12 +31,13 @@ clb b3 0 9f $ buffer input
 * STAGE UNDER TEST
 * Inputs and outputs are held at the balanced point by sources, and the current-controlled
 * sources turn the output short-circuit currents into voltages that .noise can read.
-* The stage's tuning gate follows the core's through a noiseless copy, because the divider's
-* noise is counted once, as frequency modulation.
+* The stage's tuning gate and well follow the core's through noiseless copies. The vc divider's
+* noise is counted once, as frequency modulation, and the well bias's noise is not counted.
 bvcg vcgn 0 v = v(xcore.vcg)
+bwell welln 0 v = v(xcore.vwell)
 vina ina 0 {vm}
 vinb inb 0 {vm}
-xdut ina inb outa outb vcgn vrail 0 cobring_delay
+xdut ina inb outa outb vcgn vrail welln 0 cobring_delay
 vouta outa 0 {vm}
 voutb outb 0 {vm}
 hsa sa 0 vouta 1
@@ -46,7 +47,7 @@ vnoise nin 0 dc 0 ac 1
 rnoise nin 0 1k
 
 * STAGE LOAD
-xnext outa outb nexta nextb vcgn vrail 0 cobring_delay
+xnext outa outb nexta nextb vcgn vrail welln 0 cobring_delay
 vnexta nexta 0 {vm}
 vnextb nextb 0 {vm}
 xbanka outa vcgn vrail 0 level3 level2 level1 level0 cobring_bank
@@ -57,7 +58,7 @@ cwb outb 0 4f
 * BALANCED POINT
 * A copy of the stage with each input tied to its own output settles at the point where
 * input and output sit at the same level.
-xcopy ma mb ma mb vcgn vrail 0 cobring_delay
+xcopy ma mb ma mb vcgn vrail welln 0 cobring_delay
 
 .ic v(xcore.a1)=0 v(xcore.b1)=1.35 v(xcore.a2)=1.35 v(xcore.b2)=0 v(a3)=0.2 v(b3)=1.1 v(xcore.vcg)={vcg_ic}
 .save v(xcore.a1) v(xcore.b1) v(vc) v(vcstep) v(xcore.vcg) v(ma) v(kelvin) i(vouta) v(sa) v(sb) onoise_spectrum inoise_spectrum onoise_total inoise_total

@@ -1,12 +1,16 @@
 .include cobring_delay.spice
 .include cobring_bank.spice
+.include cobring_well.spice
 
 .subckt cobring_core vrail vss vc band3 band2 band1 band0 run a3 b3
 
 * RING
-x1 a3 b3 a1 b1 vcg vrail vss cobring_delay
-x2 a1 b1 a2 b2 vcg vrail vss cobring_delay
-x3 a2 b2 a3 b3 vcg vrail vss cobring_delay
+x1 a3 b3 a1 b1 vcg vrail vwell vss cobring_delay
+x2 a1 b1 a2 b2 vcg vrail vwell vss cobring_delay
+x3 a2 b2 a3 b3 vcg vrail vwell vss cobring_delay
+
+* WELL BIAS
+xwell vrail vwell vss cobring_well
 
 * COARSE BANK
 xba1 a1 vcg vrail vss level3 level2 level1 level0 cobring_bank
@@ -47,7 +51,7 @@ xcd vcg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 0.5 pF takes the ring's kic
 xhi runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhp runb run vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
 xha a1 runb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; only breaks the symmetry, so its junction load stays small
-xhb b1 run vrail vrail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhb b1 run vrail vwell sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xda b1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; dummies give a1 and b1 equal junction loads
-xdb a1 vrail vrail vrail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdb a1 vrail vrail vwell sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends cobring_core

@@ -246,6 +246,17 @@ def tap_strip(drawing, x0, x1, yc, kind, height=0.34):
     d.box(M1, x0 - 0.06, yc - 0.145, x1 + 0.06, yc + 0.145)
 
 
+def well_tap(drawing, xc, y0, y1):
+    """Vertical n-well tie, with li and met1 along it."""
+    d = drawing
+    d.box(TAP, xc - 0.17, y0, xc + 0.17, y1)
+    d.box(NSDM, xc - 0.17 - IMPLANT, y0 - IMPLANT, xc + 0.17 + IMPLANT, y1 + IMPLANT)
+    c0, c1 = contact_column(d, xc, y0, y1)
+    d.box(LI, xc - 0.085, c0 - 0.08, xc + 0.085, c1 + 0.08)
+    mcon_column(d, xc, c0, c1)
+    d.box(M1, xc - 0.145, c0 - 0.06, xc + 0.145, c1 + 0.06)
+
+
 def mim(drawing, x0, y0, width, length, plate_grow=(0, 0, 0, 0)):
     """Capm with its met3 bottom plate and the via3 field up to a met4 top plate.
 
@@ -302,6 +313,8 @@ TRACK_WIDTH = 0.3
 
 # delay cell rows
 ROW_A = 0.9          # PMOS diffusion
+WELL_LINE = 1.9      # met3 joining the well taps of a side
+CELL_WELL_TAP = 8.185
 TA_BUS = 0.65
 OUT_BUS = 5.4
 ROW_B = 6.2          # NMOS diffusion
@@ -315,9 +328,9 @@ HOLD_P_WIDTH, HOLD_P_FINGERS = 2.0, 2
 HOLD_N_WIDTH = 2.0
 
 # BANK
-UNIT = 2.0
+UNIT, UNIT_LENGTH = 2.0, 2.8
 BANK_ROW0 = 17.6
-BANK_ROW_PITCH = 3.5
+BANK_ROW_PITCH = 4.3
 BANK_COLUMNS = (3.0, 6.8, 10.6)          # capm left edge of each column
 BANK_PATTERN = (
     ("dummy", 3, 3, "fine", 3, 3, "dummy"),
@@ -334,17 +347,17 @@ FINE_WIDTH, FINE_LENGTH = 2.5, 0.35
 BIT_COLUMNS = {3: 0.3, 2: 2.6, 1: 10.95, 0: 13.25}
 GATE_COLUMN_X = 4.85       # segment gate drivers
 FINE_X = (7.0, 8.6)         # the two segment switches share one gate contact between them
-G3_LINE = 44.2
-VCG_LANDING = 47.05
-FINE_LANDING = 51.6
+G3_LINE = 49.8
+VCG_LANDING = 52.65
+FINE_LANDING = 57.2
 GATE_DRIVER_WIDTH = {"n": 2.0, "p": 0.42}
-PLATE_LINES = {3: 42.2, 2: 42.7, 1: 43.2, 0: 43.7}
-SWITCH_ROW = 44.6
-PTAP_BANK = 47.5
-LANDING = 48.1
-HOLD_ROW = 48.6
-NTAP_BANK = 52.2
-BUSES = {"vcg": 53.3, "level3": 54.2, "level2": 55.1, "level1": 56.0, "level0": 56.9}
+PLATE_LINES = {3: 47.8, 2: 48.3, 1: 48.8, 0: 49.3}
+SWITCH_ROW = 50.2
+PTAP_BANK = 53.1
+LANDING = 53.7
+HOLD_ROW = 54.2
+NTAP_BANK = 57.8
+BUSES = {"vcg": 58.9, "level3": 59.8, "level2": 60.7, "level1": 61.6, "level0": 62.5}
 BUS_WIDTH = 0.4
 
 
@@ -361,6 +374,8 @@ def delay_half(d, cell, side):
     xta = Mos(d, 8.9, ROW_A, TUNE_WIDTH, TUNE_LENGTH, TUNE_FINGERS, "p", lvt=True, bar="bottom", pad="left",
               source_to=TA_BUS, drain_to=OUT_BUS, cover=SPLIT)
     right = xta.drains[-1]
+    well_tap(d, CELL_WELL_TAP, ROW_A + 0.3, ROW_A + PMOS_WIDTH - 0.3)
+    d.stack(M1, M3, CELL_WELL_TAP, WELL_LINE)
     if first:
         hold = Mos(d, 12.2, ROW_A, HOLD_P_WIDTH, 0.15, HOLD_P_FINGERS, "p", bar="bottom", pad="right",
                    source_to=0.0, drain_to=OUT_BUS, source_via=False, cover=SPLIT)
@@ -416,8 +431,8 @@ def bank(d, cell, side):
             grow = (0, 0, 0.3, 0) if column == 0 else (0.3, 0, 0, 0)
             if role == "dummy":
                 grow = (0.5, 0, 0.3, 0) if column == 0 else (0.3, 0, 0.5, 0)
-            mim(d, x0, y0, UNIT, UNIT, plate_grow=grow)
-            cx, cy = x0 + UNIT / 2, y0 + UNIT / 2
+            mim(d, x0, y0, UNIT, UNIT_LENGTH, plate_grow=grow)
+            cx, cy = x0 + UNIT / 2, y0 + UNIT_LENGTH / 2
             centre[column, row] = (cx, cy)
             bit = 3 if role in ("dummy", "fine") else role
 
@@ -557,8 +572,9 @@ def gate_up(d, lower, upper, bus):
 
 def core(d):
     # AXIS
+    # The axis carries the PMOS sources on vrail, and the well is tapped in each half on its own net.
     d.place(0, 1)
-    tap_strip(d, 0.2, 3 * PITCH - 0.2, 0.0, "n")
+    d.hwire(M1, 0.14, 3 * PITCH - 0.14, 0.0, 0.29)
     d.box(NWELL, -0.1, -5.3, 3 * PITCH + 0.1, 5.3)
     d.hwire(M2, 0.0, VCG_X + 0.25, 0.0, 0.3)
 
@@ -575,7 +591,7 @@ def core(d):
         tap_strip(d, 0.2, 3 * PITCH - 0.2, PTAP_B, "p")
         tap_strip(d, 0.2, 3 * PITCH - 0.2, PTAP_BANK, "p")
         tap_strip(d, 0.2, 3 * PITCH - 0.2, NTAP_BANK, "n")
-        d.box(NWELL, -0.1, 47.95, 3 * PITCH + 0.1, NTAP_BANK + 0.4)
+        d.box(NWELL, -0.1, PTAP_BANK + 0.45, 3 * PITCH + 0.1, NTAP_BANK + 0.4)
 
     # ring wires
     for side, flip in (("a", 1), ("b", -1)):
@@ -598,6 +614,11 @@ def core(d):
         for name, y in BUSES.items():
             d.hwire(M3, 0.0, VCG_X + 0.4, y, BUS_WIDTH)
 
+    # well lines, side b on to the well bias
+    d.place(0, 1)
+    d.hwire(M3, CELL_WELL_TAP - 0.25, 2 * PITCH + CELL_WELL_TAP + 0.25, WELL_LINE, 0.3)
+    d.hwire(M3, CELL_WELL_TAP - 0.25, WELL_X + 0.25, -WELL_LINE, 0.3)
+
 
 # PERIPHERY
 BASE = 3 * PITCH
@@ -619,6 +640,13 @@ DIVIDER_PITCH = 1.27
 DIVIDER_SEGMENT = 20.8
 DIVIDER_TOP = -4.5
 VC_MIM = (BASE + 9.2, 12.0, 16.0, 16.0)
+WELL_X = DIVIDER_X + 4.5 * DIVIDER_PITCH
+LOAD_X = DIVIDER_X + 5 * DIVIDER_PITCH
+LOAD_BODY = 8.32     # 8 kOhm
+DIODE_WIDTH, DIODE_LENGTH, DIODE_FINGERS = 2.5, 0.35, 16
+DIODE_LINE = 5.0
+ROW_DIODE_WELL = INV_P + DIODE_WIDTH + 0.3
+DROP_LINE = -3.9     # met2 from the diode to the well line
 LEVEL_LINES = {3: 7.6, 2: 8.4, 1: 9.2, 0: 10.0}   # met3 from each level inverter to its vertical
 
 
@@ -691,7 +719,18 @@ def periphery(d):
         d.via(M2, out[0], line)
         d.hwire(M3, LEVEL_X[bit] - 0.25, out[0] + 0.25, line, 0.4)
         d.via(M3, LEVEL_X[bit], line)
-    right = columns[-1] + 2.0
+
+    # well bias diode, gate and drains joined in met1 above the bar
+    diode = Mos(d, columns[-1] + COLUMN_PITCH, INV_P, DIODE_WIDTH, DIODE_LENGTH, DIODE_FINGERS, "p", lvt=True,
+                bar="top", pad="left", source_to=INV_NTAP, drain_to=DIODE_LINE, source_via=False, drain_via=False)
+    px, py = diode.pad
+    d.vwire(M1, px, py, DIODE_LINE, 0.32)
+    drop_x = diode.x1 + 0.5
+    d.hwire(M1, px - 0.16, drop_x + 0.16, DIODE_LINE, 0.32)
+    d.via(M1, drop_x, DIODE_LINE)
+    d.vwire(M2, drop_x, DROP_LINE, DIODE_LINE, 0.32)
+    d.box(NWELL, diode.x0 - 0.5, INV_NTAP - 0.5, diode.x1 + 0.8, ROW_DIODE_WELL)
+    right = diode.x1 + 0.4
     tap_strip(d, GATE_COLUMN - 0.3, right, INV_NTAP, "n")
     tap_strip(d, GATE_COLUMN - 0.3, right, INV_PTAP, "p")
     d.box(NWELL, GATE_COLUMN - 0.6, INV_NTAP - 0.5, right + 0.4, 4.0)
@@ -730,6 +769,17 @@ def periphery(d):
     d.stack(M1, M3, DIVIDER_X + 4 * DIVIDER_PITCH, top_y + 0.8)
     d.hwire(M3, VSS_X, DIVIDER_X + 4 * DIVIDER_PITCH + 0.25, top_y + 0.8, 0.5)
     d.via(M3, VSS_X, top_y + 0.8)
+
+    # well bias load, beside the vc divider, foot on the well line and head on vss
+    (_, load_foot), (_, load_head) = high_po(d, LOAD_X, DIVIDER_TOP - LOAD_BODY, LOAD_BODY)
+    d.box(RPM, LOAD_X - 0.635, load_foot - 1.28, LOAD_X + 0.635, top_y + 1.28)
+    d.hwire(M1, WELL_X - 0.16, LOAD_X + 0.125, load_foot, 0.3)
+    d.via(M1, WELL_X, load_foot)
+    d.vwire(M2, WELL_X, load_foot, -WELL_LINE, 0.32)
+    d.via(M2, WELL_X, -WELL_LINE)
+    d.hwire(M2, WELL_X - 0.16, drop_x + 0.16, DROP_LINE, 0.32)
+    d.stack(M1, M3, LOAD_X, load_head + 0.8)
+    d.hwire(M3, DIVIDER_X + 4 * DIVIDER_PITCH, LOAD_X + 0.25, load_head + 0.8, 0.5)
 
     # vc filter capacitor, top plate on vcg
     x0, y0, width, length = VC_MIM

@@ -14,10 +14,13 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 - **Kvco near the limit at the centred code.** With a vc divider of 0.75 the tuning curves were flat above about 0.7 V of vc, so the code that best centred the channel reached 2440 MHz on the steep part of its curve. Kvco there read 596 to 684 MHz/V over the corners (channel bench, schematic), against a limit of 700. A divider of 0.6 spreads the switches' live window over the whole control range.
 
 - **Bit 3 worth less than bits 0 to 2.** The step from code 7 to code 8 was 48 MHz at tt and -17 MHz at ff_hot at vc 0.65 V (bandplan bench). Bit 3's fine segments had their gates on vcg at every code. With bit 3 clear its plate floats and swings with the node, and a segment switch left on then loads the node through its channel instead of adding capacitance in steps. The segment gates now follow vcg only while bit 3 is set and sit at vrail otherwise. Every adjacent step is positive at every corner at 0.35 V (26 to 42 MHz, extracted core, see the band plan).
-- **Drawn core far slower than the schematic.** The first layout put about 38 fF of wiring on each ring node against estimates of 4 to 6 fF, and code 0 at ss_cold fell from 2546 to 1945 MHz at vc 1.2 V (core bench, extracted). Splitting each device's source and drain straps onto opposite halves of the fingers, a narrower met4 spine that starts at its own node, 0.3 um ring wires and dummies moved off bit 3's plate brought it to 31 fF and 2038 MHz. The corner is still short, see the band plan.
+- **Drawn core far slower than the schematic.** The first layout put about 38 fF of wiring on each ring node against estimates of 4 to 6 fF, and code 0 at ss_cold fell from 2546 to 1945 MHz at vc 1.2 V (core bench, extracted). Splitting each device's source and drain straps onto opposite halves of the fingers, a narrower met4 spine that starts at its own node, 0.3 um ring wires and dummies moved off bit 3's plate brought it to 31 fF and 2038 MHz. That was still short of 2480 MHz, see the next note.
 - **Dummy units with no DC path.** Dummy MIM units left floating gave nets with no DC path, the operating point failed and one run passed 10 minutes (core bench, extracted). They are shorted and tied to the substrate by a small tap.
 - **DRC after layout changes.** Splitting the straps put mcons outside li on short fingers (ct.4), and moving the ring wires brought them within 1.2 um of MIM bottom plates (capm.2b_a, capm.11). The strap reach is clamped to the li length, and the wires kept their places at the narrower width.
 - **Cross-coupled pair and NMOS width.** After the layout's wiring was added, ss_hot missed the channel at code 0 (-43 MHz margin, core bench, extracted). Inverter NMOS of 16 um in five fingers and a cross-coupled pair of 2 um raised code 0 at ss_hot from 2437 to 2547 MHz. Six even fingers were slightly slower than five.
+
+- **Slow PMOS at ss_cold.** On the drawn core, code 0 at ss_cold with vc at 1.2 V reached only 2080 MHz against 2480 MHz (core bench, extracted), after compaction and rebalancing. The regular-Vt inverter PMOS is the corner-sensitive device on a 1.35 V rail: at full gate drive it carries 48 uA/um at ss_cold and 102 uA/um at ff_hot, against 265 and 339 uA/um for the lvt NMOS (operating points of single devices). Widening the ring enough would have cost about 70% more ring current. The delay cells' n-well is now forward-biased by 5/6 of a diode-connected PMOS's Vsg, which follows the PMOS threshold, so the bias is largest at the slow, cold corner. The bank units grew from 2 x 2 to 2 x 2.8 um to pull code 15 back below 2400 MHz at ff_hot. The core's margin at ss_cold went from -400.4 to 74.3 MHz (core bench, extracted), see the band plan.
+- **Sources and well tap on one strip.** The first drawing of the well bias moved the axis tie to the new net, but the PMOS sources strap onto that same met1, so LVS found fourteen PMOS sources and a gate on the well's net instead of vrail. The axis strip is now met1 on vrail only, and each delay half has its own n-tap between the cross-coupled pair and the tuning switch, joined along its side in met3.
 
 ## Regulator
 
