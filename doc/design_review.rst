@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first cut, a second review of the plan raised five more cases, and a review of the first cut raised the findings of the last two tables. Each row keeps the failing case, the fix, and the run or test that now covers it. Figures in the first two tables are from schematic simulations of the first cut in ngspice through ``signoff sim`` or ``signoff run``. Figures in the last two tables name their view: the drawn ring core is extracted (C only) and simulated with the schematic regulator and buffers. Runs are named as ``BENCH@CORNER``.
+The plan was reviewed before the first cut, a second review of the plan raised five more cases, a review of the first cut raised the findings of the next two tables, and two reviews of the forward well bias raised those of the last. Each row keeps the failing case, the fix, and the run or test that now covers it. Figures in the first two tables are from schematic simulations of the first cut in ngspice through ``signoff sim`` or ``signoff run``. Figures in the last three tables name their view: the drawn ring core is extracted (C only) and simulated with the schematic regulator and buffers. Runs are named as ``BENCH@CORNER``.
 
 Findings of the first review
 ----------------------------
@@ -178,7 +178,7 @@ Cases for the drawn core
      - A planted circuit fault that stops the LO makes the bench exit, and a crash is no catch
      - serious
      - Faults move a figure while the bench completes; benches print a failing figure for a failure they can measure
-     - ``narrow_bank_switch`` moves the ``core`` margin at ff_hot from 30.5 to -444.2 MHz with the bench completing. It cannot count while coverage_core fails at ss_cold without it, so it is pending. ``small_bank_unit`` fails LVS. ``small_feedforward_cap`` in ``signoff/cobring.toml`` drops the loop's phase margin at ff_cold from 66.8 to 52.0 deg; in the last whole run it did not count, because at ss_cold the faulted rail had not settled by the step and the bench could not measure, and the loop bench now moves its step later until the rail has settled. ``core`` prints 0 MHz for a dead ring (``tests/test_core.py``), and ``lo`` printed 2079 MHz at ss_cold where the channel is out of reach
+     - ``narrow_bank_switch`` moves the ``core`` margin at ff_hot from 97.8 to -453.3 MHz with the bench completing (design run of the faulted copy on the well-biased core), and counts now that coverage_core holds at every corner without it. ``small_bank_unit`` fails LVS. ``small_feedforward_cap`` in ``signoff/cobring.toml`` drops the loop's phase margin at ff_cold from 66.8 to 52.0 deg; in the last whole run it did not count, because at ss_cold the faulted rail had not settled by the step and the bench could not measure, and the loop bench now moves its step later until the rail has settled. ``core`` prints 0 MHz for a dead ring (``tests/test_core.py``), and ``lo`` printed 2079 MHz at ss_cold where the channel is out of reach
    * - P3
      - CI time with settled benches, the model and the faults
      - serious
@@ -194,3 +194,48 @@ Cases for the drawn core
      - serious
      - Pushing in one run, supply stepped inward after a settled window and back, each part settled to 0.05 MHz, residues printed
      - ``channel`` at every corner (pushing row); the schematic crossing runs left at most 0.048 MHz of residue
+
+Cases for the well bias
+-----------------------
+
+Forward-biasing the delay cells' n-well changed the architecture, so the change went through two more reviews: one of the first, divider-fed generator and one of the diode that replaced it. Both worked concrete cases in their own ngspice decks on the extracted core with the schematic buffers as load. The PNP figures scale the kit's ``sky130_fd_pr__pnp_05v5_W3p40L3p40`` by p+ area, because the kit's FET models contain no parasitic bipolars and extraction is capacitance only, so they are estimates. No complete latch-up loop was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run or test, and what it showed
+   * - W1
+     - The divider-fed generator held the well through 7 to 15 kOhm, so current pulled out of the well raised the forward bias: at ss_hot, 20 to 100 uA gave 0.66 to 0.75 V and 0.11 to 1.25 mA into the substrate
+     - serious
+     - The well hangs directly from a 40/0.35 um diode-connected pfet_01v8_lvt with 8 kOhm to vss, which sources what is pulled out
+     - Design runs of the second review: 0.9 to 1.1 kOhm; at ss_hot 100 uA gives 0.564 V and 4.7 uA into the substrate, 300 uA gives 0.678 V and 155 uA. At 1 mA the bias reaches 0.81 to 0.92 V and the substrate current exceeds the pulled current, so the margin is larger but is not that of a tap on vrail
+   * - W2
+     - One 0.34 x 3 um tap a delay half left up to 1.85 kOhm of well (2387 Ohm/sq at ss_hot) between the farthest inverter PMOS and its tap, and side a's well line reached the bias only through the well
+     - serious
+     - An li-only n-tap strip along the outer edge of each PMOS row, broken only around the tuning switches and joined to the taps; both sides' met3 well lines run to the bias
+     - DRC, LVS and extraction of ``signoff/core.toml`` pass. The review's one-dimensional well model was not rerun on the strip
+   * - W3
+     - The ring's first edges after ``.ic`` kicked the divider-fed well 57 mV low, and ``lo`` and ``channel`` could not settle at tt and ss_cold
+     - serious
+     - The diode source of W1
+     - ``lo@tt`` settles in 32 periods; ``channel`` measures pushing of 15.5 MHz/V at tt and 18.5 MHz/V at ss_cold (extracted core, runs before the strip of W2)
+   * - W4
+     - Forward junction current of the ring PMOS into the well at hot corners, mismatch of the single diode, latching of the stronger cross-coupled pair, the tuning switch's window, the bias's noise
+     - none found
+     - None
+     - Design runs of the reviews: the running core puts at most 3.6 uA into the well (ss at 85 C with resistors low), which moves the bias by 2 mV or less; sigma of the bias 2.5 to 2.7 mV over 20 seeds at ss_cold and ss_hot; no static hysteresis of a delay cell at tt, ss_hot, ss_cold or ff_hot; the tuning curves flatten above vc of about 0.9 V with and without the bias; the divider-fed well's noise gave -125 dBc/Hz at 10 MHz (tt), and the diode's noise was not assessed, because ``.noise`` gave an implausible 58 uV/sqrt(Hz) for it
+   * - W5
+     - The schematic's single 40 um diode gives 12 to 19 mV more forward bias than the drawn 16 fingers of 2.5 um
+     - minor
+     - Not changed. The schematic serves LVS, and every bench simulates the extracted core
+     - Design runs of the second review: ss_cold code 0 at vc 1.2 V runs 2615 MHz drawn against 2631 MHz with the schematic diode
+   * - W6
+     - Supply current at tt rose with the faster ring
+     - minor
+     - None needed
+     - ``lo@tt``: 5.80 mA at code 5 against 5.03 mA before the change and 7 mA allowed

@@ -257,6 +257,18 @@ def well_tap(drawing, xc, y0, y1):
     d.box(M1, xc - 0.145, c0 - 0.06, xc + 0.145, c1 + 0.06)
 
 
+def well_strip(drawing, x0, x1, yc):
+    """Horizontal n-well tie in li only, so that met1 straps can cross it."""
+    d = drawing
+    d.box(TAP, x0, yc - 0.17, x1, yc + 0.17)
+    d.box(NSDM, x0 - IMPLANT, yc - 0.17 - IMPLANT, x1 + IMPLANT, yc + 0.17 + IMPLANT)
+    count = max(1, int((x1 - x0 - 0.26 + 0.17) // 0.34))
+    start = snap((x0 + x1) / 2 - (count * 0.34 - 0.17) / 2)
+    for k in range(count):
+        d.box(LICON, start + k * 0.34, yc - 0.085, start + k * 0.34 + 0.17, yc + 0.085)
+    d.box(LI, x0, yc - 0.085, x1, yc + 0.085)
+
+
 def mim(drawing, x0, y0, width, length, plate_grow=(0, 0, 0, 0)):
     """Capm with its met3 bottom plate and the via3 field up to a met4 top plate.
 
@@ -315,6 +327,7 @@ TRACK_WIDTH = 0.3
 ROW_A = 0.9          # PMOS diffusion
 WELL_LINE = 1.9      # met3 joining the well taps of a side
 CELL_WELL_TAP = 8.185
+WELL_STRIP = 4.94    # n-tap along the PMOS row's outer edge, broken around the tuning switches
 TA_BUS = 0.65
 OUT_BUS = 5.4
 ROW_B = 6.2          # NMOS diffusion
@@ -366,7 +379,7 @@ def delay_half(d, cell, side):
     first = cell == "x1"
 
     # row A, PMOS
-    xpa = Mos(d, 0.935, ROW_A, PMOS_WIDTH, 0.15, PMOS_FINGERS, "p", bar="top", pad="left",
+    xpa = Mos(d, 0.935, ROW_A, PMOS_WIDTH, 0.15, PMOS_FINGERS, "p", bar="bottom", pad="left",
               source_to=0.0, drain_to=OUT_BUS, source_via=False, cover=SPLIT)
     cross_pad = "left" if side == "a" else "right"
     xxa = Mos(d, 6.3, ROW_A, CROSS_WIDTH, 0.15, CROSS_FINGERS, "p", bar="bottom", pad=cross_pad,
@@ -375,6 +388,10 @@ def delay_half(d, cell, side):
               source_to=TA_BUS, drain_to=OUT_BUS, cover=SPLIT)
     right = xta.drains[-1]
     well_tap(d, CELL_WELL_TAP, ROW_A + 0.3, ROW_A + PMOS_WIDTH - 0.3)
+    top = ROW_A + PMOS_WIDTH - 0.3
+    d.box(TAP, CELL_WELL_TAP - 0.17, top - 0.1, CELL_WELL_TAP + 0.17, WELL_STRIP)
+    d.box(NSDM, CELL_WELL_TAP - 0.295, top - 0.1, CELL_WELL_TAP + 0.295, WELL_STRIP)
+    d.box(LI, CELL_WELL_TAP - 0.085, top - 0.3, CELL_WELL_TAP + 0.085, WELL_STRIP)
     d.stack(M1, M3, CELL_WELL_TAP, WELL_LINE)
     if first:
         hold = Mos(d, 12.2, ROW_A, HOLD_P_WIDTH, 0.15, HOLD_P_FINGERS, "p", bar="bottom", pad="right",
@@ -614,10 +631,19 @@ def core(d):
         for name, y in BUSES.items():
             d.hwire(M3, 0.0, VCG_X + 0.4, y, BUS_WIDTH)
 
-    # well lines, side b on to the well bias
-    d.place(0, 1)
-    d.hwire(M3, CELL_WELL_TAP - 0.25, 2 * PITCH + CELL_WELL_TAP + 0.25, WELL_LINE, 0.3)
-    d.hwire(M3, CELL_WELL_TAP - 0.25, WELL_X + 0.25, -WELL_LINE, 0.3)
+    # well ties along each side, joined through the cells' taps and at the right end, and well
+    # lines on to the well bias
+    strips = [(0.3, 8.5)] + [(k * PITCH + 12.15, (k + 1) * PITCH + 8.5) for k in (0, 1)]
+    strips.append((2 * PITCH + 12.15, 3 * PITCH - 0.3))
+    end_x = 3 * PITCH - 0.6
+    for flip in (1, -1):
+        d.place(0, flip)
+        for x0, x1 in strips:
+            well_strip(d, x0, x1, WELL_STRIP)
+        d.box(MCON, end_x - 0.085, WELL_STRIP - 0.085, end_x + 0.085, WELL_STRIP + 0.085)
+        d.vwire(M1, end_x, WELL_LINE, WELL_STRIP + 0.145, 0.29)
+        d.stack(M1, M3, end_x, WELL_LINE)
+        d.hwire(M3, CELL_WELL_TAP - 0.25, WELL_X + 0.25, WELL_LINE, 0.3)
 
 
 # PERIPHERY
@@ -775,8 +801,9 @@ def periphery(d):
     d.box(RPM, LOAD_X - 0.635, load_foot - 1.28, LOAD_X + 0.635, top_y + 1.28)
     d.hwire(M1, WELL_X - 0.16, LOAD_X + 0.125, load_foot, 0.3)
     d.via(M1, WELL_X, load_foot)
-    d.vwire(M2, WELL_X, load_foot, -WELL_LINE, 0.32)
-    d.via(M2, WELL_X, -WELL_LINE)
+    d.vwire(M2, WELL_X, load_foot, WELL_LINE, 0.32)
+    for y in (WELL_LINE, -WELL_LINE):
+        d.via(M2, WELL_X, y)
     d.hwire(M2, WELL_X - 0.16, drop_x + 0.16, DROP_LINE, 0.32)
     d.stack(M1, M3, LOAD_X, load_head + 0.8)
     d.hwire(M3, DIVIDER_X + 4 * DIVIDER_PITCH, LOAD_X + 0.25, load_head + 0.8, 0.5)

@@ -1,6 +1,6 @@
 # cobring
 
-cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a single-phase passive mixer in a low-IF OOK wake-up receiver. A three-stage pseudo-differential ring runs from a 1.35 V rail that a small regulator makes from the 1.62 to 1.98 V supply. A 4-bit capacitor bank sets the band, a control voltage tunes within it, and two AC-coupled buffers, biased from their own output duty, square the ring's outputs into the mixer gates. Every block is hand-written SPICE at transistor level on the kit's devices, and the ring core is drawn (`layout/cobring_core.py`) and signed off on its extracted netlist.
+cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a single-phase passive mixer in a low-IF OOK wake-up receiver. A three-stage pseudo-differential ring runs from a 1.35 V rail that a small regulator makes from the 1.62 to 1.98 V supply. The delay cells' PMOS sit in a forward-biased n-well whose bias follows the PMOS threshold, so the slow, cold corners gain the most speed. A 4-bit capacitor bank sets the band, a control voltage tunes within it, and two AC-coupled buffers, biased from their own output duty, square the ring's outputs into the mixer gates. Every block is hand-written SPICE at transistor level on the kit's devices, and the ring core is drawn (`layout/cobring_core.py`) and signed off on its extracted netlist.
 
 ```
           vdd ──────────────────┬──────────────────────────────┬──────────────┐
@@ -12,7 +12,8 @@ cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a sing
  vc   ──► divider 0.6 ──► cobring_core (drawn) ── a3, b3 ──► cobring_buffer ──► lo_p, lo_n
  band[3:0] ─► levels ──►   3 x cobring_delay               AC-coupled,        (mixer gates)
                            6 x cobring_bank                duty-feedback bias,
-                           start-up hold                   cross-coupled
+                           cobring_well (n-well bias)      cross-coupled
+                           start-up hold
 ```
 
 ## Results
@@ -58,13 +59,13 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The runs en
 | band[3:0] | in | CMOS, vdd | higher code adds capacitance and lowers the frequency |
 | lo_p, lo_n | out | rail to rail | each drives two nfet_01v8 gates of 10/0.15 um |
 
-The band code must come from a search at the chip's own corner (the band-search logic is not built yet). `doc/band_plan.md` has the bank's steps and coverage on the drawn core, and the `lo` bench's typical point is code 4 with vc at 0.40 V, where the LO ran at 2438.2 MHz at tt (`signoff sim signoff/cobring.toml lo --corner tt --samples 0`, extracted core).
+The band code must come from a search at the chip's own corner (the band-search logic is not built yet). `doc/band_plan.md` has the bank's steps and coverage on the drawn core, and the `lo` bench's typical point is code 5 with vc at 0.23 V, where the LO ran at 2439.4 MHz at tt (`signoff sim signoff/cobring.toml lo --corner tt --samples 0`, extracted core, a run that found this point itself).
 
 ## Files
 
 | path | contents |
 |---|---|
-| `cells/` | one subcircuit a block: `cobring_delay`, `cobring_bank`, `cobring_core` (which includes the first two), `cobring_ldo`, `cobring_buffer` and the top `cobring_lo` |
+| `cells/` | one subcircuit a block: `cobring_delay`, `cobring_bank`, `cobring_well`, `cobring_core` (which includes the first three), `cobring_ldo`, `cobring_buffer` and the top `cobring_lo` |
 | `layout/cobring_core.py` | the ring core's layout, drawn with klayout.db into `build/gds/cobring_core.gds` (`make layout`; the GDS is not committed) |
 | `benches/` | ngspice decks `lo`, `loop`, `startup`, `noise`, `bandplan`, `buffer`, `ldo` and the shared fixture of the whole LO; the channel search `channel.py`; the core-alone coverage bench `core.py`; the band search and coverage arithmetic that both share, `tuning.py`; the loop post script `loop_pm.py` |
 | `signoff/` | `cobring.toml` (kind models, the whole LO), `core.toml` (kind analog, the drawn core: DRC, LVS, extraction and its coverage row), the locked limits they include, and `pending` |

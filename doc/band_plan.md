@@ -1,30 +1,31 @@
 # Band plan
 
-The ring runs on a regulated 1.35 V rail, so its frequency spread over the corners comes from the devices, the MIM corner and the drawn wiring. The core is now drawn (`layout/cobring_core.py`), and every figure in this note comes from its C-only extraction (`signoff extract signoff/core.toml cobring_core`) unless it says schematic. The schematic core no longer carries wire estimates.
+The ring runs on a regulated 1.35 V rail, so its frequency spread over the corners comes from the devices, the MIM corner and the drawn wiring. The delay cells' PMOS sit in an n-well that is forward-biased by a tracking diode, which narrows that spread from the slow side. The core is now drawn (`layout/cobring_core.py`), and every figure in this note comes from its C-only extraction (`signoff extract signoff/core.toml cobring_core`) unless it says schematic. The schematic core no longer carries wire estimates.
 
 ![f(vc) of every code at each corner, bandplan bench on the extracted core](plots/tuning.png)
 
 ## Choices
 
-- Bank unit: one 2 x 2 um cap_mim_m3_1 per node, binary weights of 1, 2, 4 and 8 units, with the top plate on the ring node. The switches are nfet_01v8_lvt of 0.5, 1, 2 and 4 um, so that the series resistance scales with the capacitance. Their gates are driven from vrail by the core's band-level inverters. Each node's units are placed common-centroid in a 3 x 7 array with four dummies, which are shorted and tied to the substrate.
-- Fine tuning: a pfet_01v8_lvt switch of 16/0.35 um and a 5 x 5 um MIM on each ring node, plus two fine segments (2.5/0.35 um switch, 2 x 2 um MIM) on bit 3 of each bank.
+- Bank unit: one 2 x 2.8 um cap_mim_m3_1 per node, binary weights of 1, 2, 4 and 8 units, with the top plate on the ring node. The switches are nfet_01v8_lvt of 0.5, 1, 2 and 4 um, so that the series resistance scales with the capacitance. Their gates are driven from vrail by the core's band-level inverters. Each node's units are placed common-centroid in a 3 x 7 array with four dummies, which are shorted and tied to the substrate.
+- Fine tuning: a pfet_01v8_lvt switch of 16/0.35 um and a 5 x 5 um MIM on each ring node, plus two fine segments (2.5/0.35 um switch, 2 x 2.8 um MIM) on bit 3 of each bank.
+- Well bias: the n-well of the inverter PMOS, the cross-coupled pair, the tuning switches and the start-up hold hangs from a diode-connected pfet_01v8_lvt of 40/0.35 um with 8 kOhm to vss (`cells/cobring_well.spice`). Its Vsg, and so the forward bias of the ring PMOS, is 0.639 V at ss_cold, 0.467 V at tt, 0.466 V at ss_hot, 0.483 V at ff_cold and 0.329 V at ff_hot, at 70 to 120 uA (operating points of the extracted core on a 1.35 V rail). The regular-Vt PMOS is the device that spreads the ring over the corners on a 1.35 V rail: at full gate drive it carries 48 uA/um at ss_cold against 102 uA/um at ff_hot, while the lvt NMOS carries 265 against 339 uA/um (operating points of single devices).
 - Segment gates: the fine segments' gate g3 follows vcg only while bit 3 is set and sits at vrail otherwise. With the segment gates on vcg at every code, bit 3's open plate swung with the node and the segment switches loaded it through their channels, so the step from code 7 to code 8 was 48 MHz at tt and -17 MHz at ff_hot (schematic, bandplan bench at vc 0.65 V).
 - vc divider: 40 kOhm over 60 kOhm of res_high_po, a ratio of 0.6. The switches are live for vcg between 0 and about 0.7 V, and this ratio spreads that window over the whole 0.1 to 1.2 V control range.
 - Ring: inverter NMOS of 16 um (nfet_01v8_lvt, five fingers) and PMOS of 36 um, cross-coupled pair of 2 um. The NMOS was widened from 13.5 um and the pair cut from 3 um once the drawn wiring was known, which raised code 0 at ss_hot (vc 1.2 V) from 2437 to 2547 MHz.
 
 ## Coverage on the drawn core
 
-The `core` bench searches the band bits with vc at 0.35 V, keeps the nearer of the final code and the next higher one as the channel bench does, and takes the best-covering code of the searched code and its neighbours. The core runs alone on an ideal 1.35 V rail, with the buffer's input stage on a3 and b3. The figures are from the sign-off run of `signoff run signoff/core.toml` (extracted).
+The `core` bench searches the band bits with vc at 0.35 V, keeps the nearer of the final code and the next higher one as the channel bench does, and takes the best-covering code of the searched code and its neighbours. The core runs alone on an ideal 1.35 V rail, with the buffer's input stage on a3 and b3. The figures are from `signoff sim signoff/core.toml core --corner C` at each corner (commit 5b3cfc2, extracted).
 
-| corner | best code | margin (MHz) | binding end |
-|---|---|---|---|
-| tt | 4 | 63.3 | |
-| ss_hot | 0 | 66.7 | code 0 at vc 1.2 V |
-| ss_cold | 0 | -400.4 | code 0 reaches 1945 to 2080 MHz over vc |
-| ff_hot | 15 | 30.5 | code 15 at vc 0.1 V reaches 2369.5 MHz |
-| ff_cold | 9 | 75.6 | |
+| corner | best code | f at vc 0.1 V (MHz) | f at vc 1.2 V (MHz) | margin (MHz) | binding end |
+|---|---|---|---|---|---|
+| tt | 6 | 2234.9 | 2542.5 | 62.5 | vc 1.2 V |
+| ss_hot | 3 | 2308.1 | 2585.4 | 91.9 | vc 0.1 V |
+| ss_cold | 1 | 2319.0 | 2561.9 | 81.0 | vc 0.1 V |
+| ff_hot | 14 | 2302.2 | 2578.6 | 97.8 | vc 0.1 V |
+| ff_cold | 10 | 2273.7 | 2540.7 | 60.7 | vc 1.2 V |
 
-The margin is the smaller of f(1.2 V) - 2480 MHz and 2400 MHz - f(0.1 V). Coverage holds at four corners. At ss_cold the drawn core misses by 400 MHz, and `coverage_core` stays in the pending list with that figure.
+The margin is the smaller of f(1.2 V) - 2480 MHz and 2400 MHz - f(0.1 V). Coverage holds at every corner, and neither end code is needed: ss_cold takes code 1 (code 0 reaches 2614.7 MHz at vc 1.2 V) and ff_hot takes code 14 (code 15 comes down to 2244.5 MHz at vc 0.1 V).
 
 ## Wiring of the ring nodes
 
@@ -38,12 +39,13 @@ The first drawing put about 38 fF of wiring on every ring node, against the 4 to
 | met4 spine 0.4 um wide, from its own node's wire | 31.8 / 31.1 / 31.2 | 18.2 | 2035.4 |
 | ring wires 0.3 um wide | 31.7 / 30.9 / 31.0 | 18.2 | 2038.3 |
 | NMOS 16 um, cross-coupled pair 2 um | 32.2 / 31.3 / 31.5 | 18.2 | 2079.6 |
+| bank units 2 x 2.8 um, well bias | 35.2 / 34.3 / 34.4 | | 2614.7 |
 
 The b nodes lie within 0.2 fF of the a nodes. Cutting a1's wiring apart and extracting the pieces gave, at the first drawing, 18.4 fF in the delay cell's output, 13.8 fF in the bank plates and spine (8.5 fF of it to its own plates, which costs little at code 0), 4.1 fF at the next stage's input and 3.1 fF in the ring wire. With every wiring capacitor removed from the final extraction, code 0 at ss_cold would run at 2839 MHz. Of what the wiring costs there, 38% is ring node to vrail and vss, 33% bank plates to fixed nets (in series with the units while a bit is clear), 14% ring node to ring node, and 15% the rest. Some of it is a floor of the layout: a 2 x 2 um unit's bottom plate has 0.47 fF to the substrate, and a 20 um trunk has about 1.6 fF whatever its width.
 
 ## Attempts at ss_cold
 
-Three attempts were made and recorded, each on the extracted core with the core bench's deck at ss_cold (code 0, vc 1.2 V) and ff_hot (code 15, vc 0.1 V).
+Four attempts were made and recorded, each on the extracted core with the core bench's deck at ss_cold (code 0, vc 1.2 V) and ff_hot (code 15, vc 0.1 V). The fourth met the row.
 
 1. Layout compaction, the table above: 1945 to 2038 MHz.
 2. Rebalancing the ring against its fixed load (NMOS 16 um, pair 2 um): 2080 MHz, and ss_hot from -43 to +67 MHz of margin. Cutting the tuning switch, removing the hold devices or the fine segments, or raising vcg above 0.72 V each gave 1% or less.
@@ -55,7 +57,20 @@ Three attempts were made and recorded, each on the extracted core with the core 
 | ring, bank and tuning x 1.3 | +8% | +2% |
 | PMOS x 1.5, NMOS x 1.1, bank x 1.5 | 2191 MHz | 1999 MHz |
 
-A fit to these points needs about a ring 1.7 times as wide with a bank twice as large, roughly 70% more ring current. The LO drew 5.41 mA at tt on the drawn core (lo bench, extracted), so that would exceed the specification's 7 mA. With the original sizes both the ss_cold fast end and the ff_hot slow end pass only with 4 to 12 fF of wiring per node, and the layout's own floors use most of that. We keep the row open with its figure. A real fix changes the architecture (for example fewer units at the node with the bank on the switch side of smaller plates, or a rail that tracks the process), and is not part of this cut.
+A fit to these points needs about a ring 1.7 times as wide with a bank twice as large, roughly 70% more ring current. The LO drew 5.41 mA at tt on the drawn core (lo bench, extracted), so that would exceed the specification's 7 mA. With the original sizes both the ss_cold fast end and the ff_hot slow end pass only with 4 to 12 fF of wiring per node, and the layout's own floors use most of that. A fix had to change the architecture rather than the sizes.
+
+4. Forward well bias. The PMOS that slow the ring at ss_cold were given a lower threshold there by forward-biasing their n-well, by an amount that follows the PMOS threshold, so that the fast corners gain less. The bank then needs less range, and longer units pull code 15 back below 2400 MHz at ff_hot. The studies below were made on copies of the extracted netlist with the well tied to an ideal source or to a generator written into the copy, and the bank units scaled in the copy (core bench's deck, `--point`).
+
+| well | bank unit | code 0 at ss_cold (MHz) | code 15 at ff_hot (MHz) |
+|---|---|---|---|
+| on vrail (drawn core before the change) | 2 x 2 um | 2079.8 | 2369.4 |
+| ideal, 0.3 V forward | 2 x 2 um | 2330.4 | 2472.0 |
+| ideal, 0.4 V forward | 2 x 2 um | 2426.0 | 2512.6 |
+| ideal, 0.5 V forward | 2 x 2 um | 2527.0 | 2553.5 |
+| ideal, 0.5 V forward | 2.19 x 2.19 um | 2516.7 | 2433.6 |
+| 0.85 of a pfet_01v8 diode's Vsg, 24 kOhm divider | 2 x 2.8 um | 2577.4 | 2299.4 |
+
+A fixed bias helps ss_cold at the cost of ff_hot, where code 15 rose above 2400 MHz. A bias that follows the threshold gives the slow corner more and the fast corner less, and the growth of the bank costs code 0 little (2527.0 against 2516.7 MHz for 20% more unit area). A divider-fed generator of this kind (5/6 of the Vsg, 30 kOhm over 6 kOhm) was drawn first, and then replaced by a diode-connected pfet_01v8_lvt alone, because the divider's 7 to 15 kOhm let the ring's start kick the well and weakened the latch-up margin (see the failure notes and the design review). The lvt diode's Vsg spans 0.33 V (ff_hot) to 0.64 V (ss_cold), which tracks the slow corner harder than the divider did, and the drawn core with it gives the margins in the table at the top of this note.
 
 ## Steps between codes
 
@@ -63,14 +78,14 @@ The `bandplan` bench runs the core alone on an ideal 1.35 V rail, with 5 fF on a
 
 | corner | code 0 at vc 1.2 V (MHz) | code 15 at vc 0.1 V (MHz) | smallest step at 0.35 V (MHz) | step 7 to 8 at 0.35 V (MHz) | smallest step over all three vc (MHz) |
 |---|---|---|---|---|---|
-| tt | 3016 | 1605 | 35.6 (code 14 to 15) | 66.1 | 33.2 (code 14 to 15, vc 0.1 V) |
-| ss_hot | 2584 | 1319 | 33.6 (code 14 to 15) | 76.2 | 31.6 (code 14 to 15, vc 0.1 V) |
-| ss_cold | 2110 | 991 | 26.2 (code 14 to 15) | 51.9 | 24.4 (code 14 to 15, vc 0.1 V) |
-| ff_hot | 3867 | 2384 | 42.2 (code 14 to 15) | 76.8 | 40.5 (code 14 to 15, vc 0.1 V) |
-| ff_cold | 3536 | 1983 | 36.7 (code 14 to 15) | 77.4 | 34.2 (code 14 to 15, vc 0.1 V) |
+| tt | 3214 | 1591 | 46.5 (code 14 to 15) | 76.5 | 43.1 (code 14 to 15, vc 0.1 V) |
+| ss_hot | 2750 | 1349 | 17.0 (code 0 to 1) | 109.8 | 15.0 (code 0 to 1, vc 1.2 V) |
+| ss_cold | 2651 | 1150 | 36.9 (code 14 to 15) | 85.6 | 36.9 (code 14 to 15, vc 0.35 V) |
+| ff_hot | 3894 | 2262 | 49.3 (code 0 to 1) | 73.1 | 44.5 (code 0 to 1, vc 1.2 V) |
+| ff_cold | 3799 | 1950 | 48.0 (code 14 to 15) | 76.4 | 44.8 (code 14 to 15, vc 0.1 V) |
 
-These are from `signoff sim signoff/cobring.toml bandplan --corner C` at each of the five corners (extracted core). Every adjacent step is positive at every corner, at the search voltage and at both ends of the control range. The smallest step is the last one, from code 14 to 15, and the 7 to 8 carry is now 52 to 77 MHz. The bench's lighter load (5 fF against the buffer's input stage) makes its figures a little faster than the core bench's, for example 2384 against 2370 MHz for code 15 at ff_hot.
+These are from `signoff sim signoff/cobring.toml bandplan --corner C` at each of the five corners (extracted core, commit 5b3cfc2). Every adjacent step is positive at every corner, at the search voltage and at both ends of the control range. With the well bias the smallest step is the first one at the hot corners, where code 0 and code 1 lie only 15 to 17 MHz apart at ss_hot, and the last one elsewhere. The bench's lighter load (5 fF against the buffer's input stage) makes its figures a little faster than the core bench's.
 
 ## Tuned points of the whole LO
 
-The `lo` and `channel` benches find their own band code and vc in their own run at every corner and supply. Their figures stand in the README's results table. The typical point of `lo` is code 4 with vc at 0.40 V (2438.2 MHz at tt on the extracted core), from which it searches when the LO starts outside 2400 to 2480 MHz. The last whole run started from code 7 and 0.33 V, which the drawn core had made stale, and found code 4 and 0.40 V itself. `startup` and `loop` run at code 6 and vc 0.44 V at every corner, a fixed point that is not tuned to the channel.
+The `lo` and `channel` benches find their own band code and vc in their own run at every corner and supply. Their figures stand in the README's results table. The typical point of `lo` is code 5 with vc at 0.23 V, where the whole LO ran at 2439.4 MHz at tt (`signoff sim signoff/cobring.toml lo --corner tt --samples 0`, extracted core). That run started from the previous typical point of code 4 and 0.40 V, which the well bias had made stale, and found code 5 and 0.23 V itself, and the deck now starts there. The bench searches from it when the LO starts outside 2400 to 2480 MHz. `startup` and `loop` run at code 6 and vc 0.44 V at every corner, a fixed point that is not tuned to the channel.
