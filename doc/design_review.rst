@@ -139,8 +139,8 @@ Findings on the first cut
    * - C2
      - Coverage at ss_cold rested on code 0 with 66 MHz of margin on the schematic, less than drawn wiring adds
      - serious
-     - Layout compaction (split straps, narrow spine and ring wires, dummies off the plates), inverter NMOS 16 um and cross-coupled pair 2 um
-     - ``core`` in the sign-off run of ``signoff/core.toml`` (extracted): margin 63.3 (tt), 66.7 (ss_hot), 30.5 (ff_hot) and 75.6 MHz (ff_cold), but -400.4 MHz at ss_cold, where code 0 reaches 2080 MHz. Unmet and pending, with the attempts in the band plan
+     - Layout compaction (split straps, narrow spine and ring wires, dummies off the plates), inverter NMOS 16 um and cross-coupled pair 2 um, which left ss_cold at -400.4 MHz; then a forward bias of the delay cells' n-well that follows the PMOS threshold, and bank units of 2 x 2.8 um (see the last table)
+     - ``core`` at every corner (``signoff sim signoff/core.toml core``, extracted, commit b4715da): margin 55.3 (tt), 89.1 (ss_hot), 66.0 (ss_cold), 85.1 (ff_hot) and 48.2 MHz (ff_cold). ss_cold takes code 1, and code 0 reaches 2598.9 MHz at vc 1.2 V
    * - C3
      - Mismatch beyond tt was thin and CI did not see it: duty_n spanned 47.0 to 53.3% at ss_hot and 46.9 to 49.9% at ff_cold
      - serious

@@ -15,17 +15,17 @@ The ring runs on a regulated 1.35 V rail, so its frequency spread over the corne
 
 ## Coverage on the drawn core
 
-The `core` bench searches the band bits with vc at 0.35 V, keeps the nearer of the final code and the next higher one as the channel bench does, and takes the best-covering code of the searched code and its neighbours. The core runs alone on an ideal 1.35 V rail, with the buffer's input stage on a3 and b3. The figures are from `signoff sim signoff/core.toml core --corner C` at each corner (commit 5b3cfc2, extracted).
+The `core` bench searches the band bits with vc at 0.35 V, keeps the nearer of the final code and the next higher one as the channel bench does, and takes the best-covering code of the searched code and its neighbours. The core runs alone on an ideal 1.35 V rail, with the buffer's input stage on a3 and b3. The figures are from `signoff sim signoff/core.toml core --corner C` at each corner (commit b4715da, extracted).
 
 | corner | best code | f at vc 0.1 V (MHz) | f at vc 1.2 V (MHz) | margin (MHz) | binding end |
 |---|---|---|---|---|---|
-| tt | 6 | 2234.9 | 2542.5 | 62.5 | vc 1.2 V |
-| ss_hot | 3 | 2308.1 | 2585.4 | 91.9 | vc 0.1 V |
-| ss_cold | 1 | 2319.0 | 2561.9 | 81.0 | vc 0.1 V |
-| ff_hot | 14 | 2302.2 | 2578.6 | 97.8 | vc 0.1 V |
-| ff_cold | 10 | 2273.7 | 2540.7 | 60.7 | vc 1.2 V |
+| tt | 5 | 2344.7 | 2660.1 | 55.3 | vc 0.1 V |
+| ss_hot | 3 | 2292.8 | 2569.1 | 89.1 | vc 1.2 V |
+| ss_cold | 1 | 2304.3 | 2546.0 | 66.0 | vc 1.2 V |
+| ff_hot | 14 | 2285.4 | 2565.1 | 85.1 | vc 1.2 V |
+| ff_cold | 10 | 2262.7 | 2528.2 | 48.2 | vc 1.2 V |
 
-The margin is the smaller of f(1.2 V) - 2480 MHz and 2400 MHz - f(0.1 V). Coverage holds at every corner, and neither end code is needed: ss_cold takes code 1 (code 0 reaches 2614.7 MHz at vc 1.2 V) and ff_hot takes code 14 (code 15 comes down to 2244.5 MHz at vc 0.1 V).
+The margin is the smaller of f(1.2 V) - 2480 MHz and 2400 MHz - f(0.1 V). Coverage holds at every corner, and neither end code is needed: ss_cold takes code 1 (code 0 reaches 2598.9 MHz at vc 1.2 V) and ff_hot takes code 14 (code 15 comes down to 2233.1 MHz at vc 0.1 V).
 
 ## Wiring of the ring nodes
 
@@ -39,7 +39,7 @@ The first drawing put about 38 fF of wiring on every ring node, against the 4 to
 | met4 spine 0.4 um wide, from its own node's wire | 31.8 / 31.1 / 31.2 | 18.2 | 2035.4 |
 | ring wires 0.3 um wide | 31.7 / 30.9 / 31.0 | 18.2 | 2038.3 |
 | NMOS 16 um, cross-coupled pair 2 um | 32.2 / 31.3 / 31.5 | 18.2 | 2079.6 |
-| bank units 2 x 2.8 um, well bias | 35.2 / 34.3 / 34.4 | | 2614.7 |
+| bank units 2 x 2.8 um, well bias and its ties | 36.2 / 35.2 / 35.3 | | 2598.9 |
 
 The b nodes lie within 0.2 fF of the a nodes. Cutting a1's wiring apart and extracting the pieces gave, at the first drawing, 18.4 fF in the delay cell's output, 13.8 fF in the bank plates and spine (8.5 fF of it to its own plates, which costs little at code 0), 4.1 fF at the next stage's input and 3.1 fF in the ring wire. With every wiring capacitor removed from the final extraction, code 0 at ss_cold would run at 2839 MHz. Of what the wiring costs there, 38% is ring node to vrail and vss, 33% bank plates to fixed nets (in series with the units while a bit is clear), 14% ring node to ring node, and 15% the rest. Some of it is a floor of the layout: a 2 x 2 um unit's bottom plate has 0.47 fF to the substrate, and a 20 um trunk has about 1.6 fF whatever its width.
 
@@ -84,7 +84,7 @@ The `bandplan` bench runs the core alone on an ideal 1.35 V rail, with 5 fF on a
 | ff_hot | 3894 | 2262 | 49.3 (code 0 to 1) | 73.1 | 44.5 (code 0 to 1, vc 1.2 V) |
 | ff_cold | 3799 | 1950 | 48.0 (code 14 to 15) | 76.4 | 44.8 (code 14 to 15, vc 0.1 V) |
 
-These are from `signoff sim signoff/cobring.toml bandplan --corner C` at each of the five corners (extracted core, commit 5b3cfc2). Every adjacent step is positive at every corner, at the search voltage and at both ends of the control range. With the well bias the smallest step is the first one at the hot corners, where code 0 and code 1 lie only 15 to 17 MHz apart at ss_hot, and the last one elsewhere. The bench's lighter load (5 fF against the buffer's input stage) makes its figures a little faster than the core bench's.
+These are from `signoff sim signoff/cobring.toml bandplan --corner C` at each of the five corners (extracted core, commit 5b3cfc2, before the well ties along the PMOS rows were drawn, which slowed the core by about 0.6%). Every adjacent step is positive at every corner, at the search voltage and at both ends of the control range. With the well bias the smallest step is the first one at the hot corners, where code 0 and code 1 lie only 15 to 17 MHz apart at ss_hot, and the last one elsewhere. The bench's lighter load (5 fF against the buffer's input stage) makes its figures a little faster than the core bench's.
 
 ## Tuned points of the whole LO
 
