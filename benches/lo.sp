@@ -37,6 +37,7 @@ let high_edge = 2480
 let pass_stop = 6.5n
 let pass_step = 4p
 let rail_tolerance = 0.5m
+let rail_sag = 50m   $ a rail this far off can show no clean ring periods
 let rail_target = 1.35
 let buffer_tolerance = 1m   $ V/ns of the buffer gates
 let drift_tolerance = 0.05m   $ V/ns of the tuning node
@@ -110,6 +111,7 @@ let drift_ga_a = 0
 let drift_gb_a = 0
 let td = -1
 let rail = 1.35
+let rail_late = 0
 let g2 = 0
 let c1 = 0
 let c2 = 0
@@ -203,6 +205,26 @@ while done = 0
       reset
       tran $&pass_step $&pass_stop 0 $&pass_step
       let simulations = simulations + 1
+
+      * A guessed gate can put the rail far off at a slow or fast corner, and the next pass then
+      * starts from a gate moved by half the rail's error, because the whole error overshoots.
+      let late = pass_stop / 2
+      let rail_late = -1k
+      meas tran rail_late avg v(xdut.vrail) from=$&late to=$&pass_stop > /dev/null
+      if rail_late < -1
+        echo "lo: a settling pass lost the rail"
+        quit 1
+      end
+      let dev = rail_late - rail_target
+      if abs(dev) > rail_sag
+        echo "lo: pass code $&code vc $&vc vsg $&vsg: the rail is $&dev V off"
+        let vsg = vsg - 0.5 * dev
+        if vsg > 1.2
+          let vsg = 1.2
+        end
+        let n = n + 1
+        continue
+      end
 
       * whole ring periods from 2 ns on, in two equal windows
       let t1 = -1

@@ -2,24 +2,24 @@
 
 The five corners of the specification pair ss with 1.62 V and ff with 1.98 V, and put the passives at the transistors' own corner. The crossing corners in `crossings/crossings.toml` break those pairings: ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, tt at 1.62 V and at 1.98 V, and the passives against the transistors (ss with res and cap low, ff with res and cap high, each at its corner's supply and temperature). CI does not run them.
 
-`make crossings` runs `signoff sim crossings/crossings.toml core ldo buffer lo startup` at the eight corners with no mismatch. `lo`, `startup` and `core` run the extracted core (`lo` and `startup` with the schematic regulator and buffers), and `ldo` and `buffer` run their schematic block alone. The tables come from three sittings: `lo` at all eight corners and `startup` at six were run on commit d30426f; `core`, `ldo` and `buffer` at the remaining corners were run on commit 4c2ac28 (`signoff sim crossings/crossings.toml core` and `... ldo buffer`, with `--corner` naming the corners), and `startup` at ff_hot_rc_high and ff_cold_rc_high on commit 5c03ed8, whose core layout has the same geometry. Between the two commits the circuits did not change, but `lo` and `startup` no longer force the regulator's divider tap by `.ic` (see the failure notes), so their older figures come from runs that started the regulator slightly differently.
+`make crossings` runs `signoff sim crossings/crossings.toml core ldo buffer lo startup` at the eight corners with no mismatch. `lo`, `startup` and `core` run the extracted core (`lo` and `startup` with the schematic regulator and buffers), and `ldo` and `buffer` run their schematic block alone. `lo`, `startup` and `core` were run at all eight corners on the well-biased core (commit b4715da, `signoff sim crossings/crossings.toml core lo startup`). At ss_cold_rc_low `lo` stopped there with "the ring runs too slowly for a settling pass", because its first pass started the pass gate at a guessed Vsg that let the rail sag to about 1.02 V. The deck now moves the gate by half the rail's error when the rail is more than 50 mV off, and that row comes from a rerun with the fixed deck (see the failure notes). The regulator and buffer tables are older (commit 4c2ac28), because those blocks did not change.
 
 ## Whole LO
 
-`lo` finds its band code and vc in its own run and tunes into 2400 to 2480 MHz where the channel can be reached.
+`lo` finds its band code and vc in its own run and tunes into 2400 to 2480 MHz.
 
 | corner | freq (MHz) | code | vc (V) | duty_p / duty_n (%) | skew (deg) | supply current (mA) |
 |---|---|---|---|---|---|---|
-| ss_cold_hv | 2097.2 | 0 | 1.200 | 50.23 / 50.32 | -0.13 | 3.66 |
-| ff_hot_lv | 2434.3 | 15 | 0.218 | 49.60 / 49.65 | -0.05 | 6.18 |
-| tt_lv | 2432.4 | 4 | 0.392 | 49.96 / 50.02 | -0.16 | 4.86 |
-| tt_hv | 2438.0 | 4 | 0.394 | 50.24 / 50.27 | -0.14 | 5.22 |
-| ss_cold_rc_low | 2124.8 | 0 | 1.200 | 50.45 / 50.58 | -0.19 | 3.42 |
-| ss_hot_rc_low | 2436.9 | 0 | 0.317 | 50.15 / 50.16 | -0.22 | 4.48 |
-| ff_hot_rc_high | 2441.7 | 12 | 0.311 | 49.93 / 49.95 | -0.05 | 6.61 |
-| ff_cold_rc_high | 2439.3 | 6 | 0.293 | 49.46 / 49.49 | -0.12 | 5.49 |
+| ss_cold_hv | 2428.0 | 1 | 0.350 | 50.74 / 50.77 | -0.15 | 5.11 |
+| ff_hot_lv | 2440.2 | 14 | 0.424 | 49.59 / 49.63 | -0.07 | 6.72 |
+| tt_lv | 2421.3 | 5 | 0.230 | 50.03 / 50.07 | -0.13 | 5.63 |
+| tt_hv | 2428.2 | 5 | 0.230 | 50.39 / 50.42 | -0.11 | 6.00 |
+| ss_cold_rc_low | 2433.9 | 1 | 0.316 | 50.47 / 50.45 | -0.15 | 4.88 |
+| ss_hot_rc_low | 2433.2 | 2 | 0.296 | 50.17 / 50.17 | -0.19 | 5.22 |
+| ff_hot_rc_high | 2440.9 | 12 | 0.378 | 49.94 / 49.96 | -0.05 | 6.97 |
+| ff_cold_rc_high | 2435.3 | 7 | 0.284 | 49.58 / 49.62 | -0.09 | 6.36 |
 
-Both cold ss crossings miss the channel, for the reason that ss_cold does: code 0 with vc at 1.2 V tops out at 2097 and 2125 MHz. The bench still measures there and prints the failing frequency. Every other crossing tunes into the channel, duty stays within 0.6 point of 50% and skew under 0.3 deg. The highest current is 6.61 mA at ff_hot_rc_high, under the specification's 7 mA, which the specification applies at tt.
+Every crossing tunes into the channel, duty stays within 0.8 point of 50% and skew under 0.3 deg. The highest current is 6.97 mA at ff_hot_rc_high, just under 7 mA. The specification applies its 7 mA at tt, where the LO draws 5.80 mA, but the forward well bias makes the ring at fast corners draw more than it did (6.61 mA there before the change).
 
 ## Start-up
 
@@ -27,33 +27,33 @@ Both cold ss crossings miss the channel, for the reason that ss_cold does: code 
 
 | corner | enable to full swing (ns) | rail overshoot (%) | frequency within 1% after (ns) | final frequency (MHz) |
 |---|---|---|---|---|
-| ss_cold_hv | 52.7 | 1.12 | 108.8 | 1478 |
-| ff_hot_lv | 33.2 | 0.34 | 62.5 | 3143 |
-| tt_lv | 42.3 | 0.51 | 99.1 | 2274 |
-| tt_hv | 37.0 | 0.05 | 50.7 | 2280 |
-| ss_cold_rc_low | 65.8 | 1.88 | 123.3 | 1630 |
-| ss_hot_rc_low | 38.0 | 0.37 | 84.0 | 2057 |
-| ff_hot_rc_high | 37.9 | 0.66 | 95.7 | 3059 |
-| ff_cold_rc_high | 40.5 | 0.24 | 90.1 | 2496 |
+| ss_cold_hv | 50.4 | 0.46 | 96.4 | 1845 |
+| ff_hot_lv | 35.0 | 0.31 | 65.7 | 3128 |
+| tt_lv | 44.5 | 0.65 | 105.5 | 2390 |
+| tt_hv | 38.3 | 0.66 | 85.7 | 2396 |
+| ss_cold_rc_low | 77.7 | 1.97 | 122.1 | 1974 |
+| ss_hot_rc_low | 39.5 | 0.56 | 92.7 | 2168 |
+| ff_hot_rc_high | 38.9 | 0.80 | 98.9 | 3140 |
+| ff_cold_rc_high | 42.6 | 0.70 | 94.9 | 2625 |
 
-The last two rows are from commit 5c03ed8, the others from d30426f. Start-up holds its 400 ns row with a wide margin at all eight crossings, and the rail overshoot stays under the 3% design target.
+Start-up holds its 400 ns row with a wide margin at all eight crossings, and the rail overshoot stays under the 3% design target.
 
 ## Core alone
 
 `core` runs the core alone on an ideal 1.35 V rail, loaded by the buffers' input stages, and prints the coverage margin of the best code near the searched one.
 
-| corner | coverage margin (MHz) | best code | run |
-|---|---|---|---|
-| ss_cold_hv | -397.4 | 0 | d30426f |
-| ff_hot_lv | 32.3 | 15 | 4c2ac28 |
-| tt_lv | 62.3 | 4 | 4c2ac28 |
-| tt_hv | 64.3 | 4 | 4c2ac28 |
-| ss_cold_rc_low | -367.0 | 0 | 4c2ac28 |
-| ss_hot_rc_low | 65.8 | 0 | 4c2ac28 |
-| ff_hot_rc_high | 66.7 | 12 | 4c2ac28 |
-| ff_cold_rc_high | 60.6 | 6 | 4c2ac28 |
+| corner | coverage margin (MHz) | best code |
+|---|---|---|
+| ss_cold_hv | 68.8 | 1 |
+| ff_hot_lv | 83.4 | 14 |
+| tt_lv | 56.8 | 5 |
+| tt_hv | 53.9 | 5 |
+| ss_cold_rc_low | 73.4 | 1 |
+| ss_hot_rc_low | 107.3 | 3 |
+| ff_hot_rc_high | 70.5 | 12 |
+| ff_cold_rc_high | 73.5 | 7 |
 
-The core's supply is its own rail, so the supply crossings give their process corner's figure within a few MHz (tt gives 63.3 MHz at 1.8 V). Both cold ss crossings miss for the reason that ss_cold does (`coverage_core` in `signoff/pending`). Low passives help ss_cold by 33 MHz through the smaller MIM and bank capacitance, which is far from enough.
+The core's supply is its own rail, so the supply crossings give their process corner's figure within a few MHz (tt gives 55.3 MHz at 1.8 V). Coverage now holds at every crossing, the cold ss ones included.
 
 ## Regulator alone
 
@@ -70,7 +70,7 @@ The core's supply is its own rail, so the supply crossings give their process co
 | ff_hot_rc_high | 1.3544 | 29.2 | 80 | 83.0 | 7.47 | 84.2 | 12.8 / 6.3 | 32.0 | 165.0 |
 | ff_cold_rc_high | 1.3520 | 36.4 | 94 | 80.2 | 0.11 | 57.9 | -0.90 / 0.48 | 0.014 | 0.49 |
 
-The rail holds within 4.4 mV of 1.35 V at the nominal load at every crossing. At both hot ff crossings, though, the 800 um lvt pass device leaks about 165 uA when the regulator is off, which holds the disabled rail at 32 mV, and at 1 mA of load the rail rises to 1.365 and 1.373 V because the amplifier cannot lift the gate far enough to cut that device off. This gives the load figure of 4.0 and 7.5 mV/mA. The LO draws 5.5 to 6.6 mA there, so it never runs in that light-load range. The specification has no row for the off current.
+The rail holds within 4.4 mV of 1.35 V at the nominal load at every crossing. At both hot ff crossings, though, the 800 um lvt pass device leaks about 165 uA when the regulator is off, which holds the disabled rail at 32 mV, and at 1 mA of load the rail rises to 1.365 and 1.373 V because the amplifier cannot lift the gate far enough to cut that device off. This gives the load figure of 4.0 and 7.5 mV/mA. The LO draws 6.7 to 7.0 mA there, so it never runs in that light-load range. The specification has no row for the off current.
 
 ## Buffer alone
 
@@ -91,6 +91,7 @@ Duty stays within 0.8 point of 50% and the edge skew within 2.9 deg. The swing i
 
 ## Open
 
-- The ss cold crossings miss the channel, as ss_cold does. No new failure of a row was found at a crossing, so no crossing case was added to the project's configuration.
+- No failure of a row was found at a crossing on the well-biased core, so no crossing case was added to the project's configuration. The one bench failure (`lo` at ss_cold_rc_low) was the deck's, and it is mended.
+- The LO draws up to 6.97 mA at ff_hot_rc_high and 7.26 mA at ff_hot (`lo`, both on the well-biased core). The specification's 7 mA holds at tt, where the limit applies.
 - The regulator's off current of about 165 uA at the hot ff crossings has no row in the specification. It is recorded here and not mended.
 - The buffers' outputs overshoot vdd by up to 99 mV (98.5 mV at ss_cold_rc_low), and at 1.98 V that is 2.07 V on the mixer's 1.8 V gates. The specification has no row for it. Recorded here, not mended.

@@ -77,6 +77,8 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 
 - **Buffer-gate passes that cycle.** At ss_hot, 4 of 30 `lo` samples (12, 15, 16 and 21) ran all eight settling passes at every point, 74 simulations against 20 for the others. The buffer gate's drift over a 6.5 ns pass is not monotonic in its start value there, so the secant's slope came out positive and the start stepped back and forth by the 0.1 V limit (0.705, 0.805, 0.905 V with the drift negative at each). The measured runs still settled and gave figures, so only time was lost. A secant slope of the wrong sign now falls back to a plain step along the drift, and the ss_hot samples take 20 to 22 simulations (`make mismatch`, commit 0267f7f).
 
+- **Rail sagging in lo's first pass.** With the well-biased core, `lo` at ss_cold_rc_low stopped with "the ring runs too slowly for a settling pass" (crossing run of commit b4715da). Its first pass starts the pass gate at a guessed Vsg of 0.6 V, the faster ring's current at its typical point pulled the rail to about 1.02 V within 5 ns, and a3 no longer crossed mid-rail cleanly. At ff_hot the same guess put the rail 0.24 V high. A pass whose rail ends more than 50 mV off now only moves the gate by half that error and starts the next pass, and `lo` tunes into the channel at ss_cold, ss_cold_rc_low and ff_hot. Starting with the long pass instead did not help, because 40 ns from that guess left the rail far from 1.35 V and the passes then held it there.
+
 ## Open
 
 - **Rail offset after the pass device was widened.** The loop bench reads vrail 1.0 to 2.6 mV above 1.35 V over the corners (0.1 to 0.2%), against about 0.7 mV before. The 800 um pass device now runs at a Vsg of 0.42 to 0.75 V. We have not confirmed the cause; the likely one is the 5T OTA's systematic offset, now that the mirror's Vsg no longer matches the pass device's, and resizing the mirror would then remove it.
