@@ -1,6 +1,6 @@
 # Mismatch
 
-The specification's duty and skew rows are judged at tt over 30 mismatch samples, as mean +- 3 sigma, and CI runs those samples. `make mismatch` runs the same 30 samples of `lo` at tt, ss_hot and ff_cold too (`signoff sim signoff/cobring.toml lo --corner tt,ss_hot,ff_cold --samples 30`). Every sample runs on the extracted core with the schematic regulator and buffers, finds its own band code and vc, and is tuned into 2400 to 2480 MHz in its own run. The design target for the buffer is 3 points of duty and 5 deg of skew (mean +- 3 sigma) at these three corners. The figures below are from one run of `make mismatch` on the well-biased core (commit b4715da, JOBS=5). That run's `lo` deck predates the gate step for a rail far off in the first pass (see the failure notes), which changes no figure once a pass starts near the running gate.
+The specification's duty and skew rows are judged at tt over 30 mismatch samples, as mean +- 3 sigma, and CI runs those samples. `make mismatch` runs the same 30 samples of `lo` at tt, ss_hot and ff_cold too (`signoff sim signoff/cobring.toml lo --corner tt,ss_hot,ff_cold --samples 30`). Every sample runs on the extracted core with the schematic regulator and buffers, finds its own band code and vc, and is tuned into 2400 to 2480 MHz in its own run. The design target for the buffer is 3 points of duty and 5 deg of skew (mean +- 3 sigma) at these three corners. The figures below are from one run of `make mismatch` on the well-biased core (commit b4715da, JOBS=5). That run's `lo` deck predates the gate step for a rail far off in the first pass (see the failure notes), and no pass of these runs measured its rail more than 50 mV off, the case that the step handles.
 
 | corner | samples with figures | duty_p (%) | duty_n (%) | skew (deg) | frequency (MHz) | codes |
 |---|---|---|---|---|---|---|
