@@ -18,35 +18,35 @@ cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a sing
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on a clean clone (commit 0a3c480), which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers. A range gives the worst and best corner of the five, and the corner named is the worst. The model and the band-search logic are not built yet.
+The figures below are from one whole run of `.ci/run` on a clean clone (commit af137ea), which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers. A range gives the worst and best corner of the five, and the corner named is the worst. The model and the band-search logic are not built yet.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| lo_typical | 2400 to 2480 MHz | 2438.2 MHz (code 4, vc 0.40 V, found by the bench) | tt | extracted core | `lo`, cobring |
-| swing | at least 90% of vdd | 104.1 to 107.0%; no figure at ss_cold | ff_hot | extracted core | `channel`, cobring |
-| coverage | margin at least 0 MHz | -390.2 MHz at ss_cold; 21.5 to 71.2 MHz at the other four | ss_cold | extracted core | `channel`, cobring |
-| coverage_core | margin at least 0 MHz, core alone | -400.4 MHz at ss_cold; 30.5 to 75.6 MHz at the other four | ss_cold | extracted core | `core`, core |
-| kvco | 150 to 700 MHz/V | 246.6 to 496.4 MHz/V; no figure at ss_cold | ss_hot | extracted core | `channel`, cobring |
-| pushing | at most 30 MHz/V | 13.2 to 20.1 MHz/V, residues at most 0.048 MHz; no figure at ss_cold | ss_hot | extracted core | `channel`, cobring |
-| skew | -8 to 8 deg, mean +- 3 sigma | -3.67 to 2.92 deg | tt, 30 samples | extracted core | `lo`, cobring |
-| duty_p | 46 to 54%, mean +- 3 sigma | 49.32 to 51.03% | tt, 30 samples | extracted core | `lo`, cobring |
-| duty_n | 46 to 54%, mean +- 3 sigma | 49.42 to 51.01% | tt, 30 samples | extracted core | `lo`, cobring |
-| phase_margin | at least 55 deg | 66.8 to 79.0 deg | ff_cold | extracted core | `loop`, cobring |
-| startup | at most 400 ns | 29.1 to 79.5 ns | ss_cold | extracted core | `startup`, cobring |
-| supply_current | at most 7 mA | 5.03 mA | tt | extracted core | `lo`, cobring |
+| lo_typical | 2400 to 2480 MHz | 2425.8 MHz (code 5, vc 0.23 V) | tt | extracted core | `lo`, cobring |
+| swing | at least 90% of vdd | 104.0 to 110.5% | ff_hot | extracted core | `channel`, cobring |
+| coverage | margin at least 0 MHz | 50.4 to 94.2 MHz | tt | extracted core | `channel`, cobring |
+| coverage_core | margin at least 0 MHz, core alone | 48.2 to 89.1 MHz | ff_cold | extracted core | `core`, core |
+| kvco | 150 to 700 MHz/V | 209.8 to 411.2 MHz/V | ss_cold | extracted core | `channel`, cobring |
+| pushing | at most 30 MHz/V | 12.4 to 21.7 MHz/V, residues at most 0.045 MHz | ss_hot | extracted core | `channel`, cobring |
+| skew | -8 to 8 deg, mean +- 3 sigma | -3.07 to 3.13 deg | tt, 30 samples | extracted core | `lo`, cobring |
+| duty_p | 46 to 54%, mean +- 3 sigma | 49.46 to 51.20% | tt, 30 samples | extracted core | `lo`, cobring |
+| duty_n | 46 to 54%, mean +- 3 sigma | 49.54 to 51.14% | tt, 30 samples | extracted core | `lo`, cobring |
+| phase_margin | at least 55 deg | 67.4 to 80.6 deg | ff_cold | extracted core | `loop`, cobring |
+| startup | at most 400 ns | 30.2 to 97.2 ns | ss_cold | extracted core | `startup`, cobring |
+| supply_current | at most 7 mA | 5.80 mA | tt | extracted core | `lo`, cobring |
 | model_frequency | at most 2% | not built | | model | pending |
 | phase_noise (stretch) | at most -88 dBc/Hz | not measured in this run | | | `noise`, cobring |
 | band_bench, band_reset | 0 failures, 0 unknown outputs | not built | | logic | pending |
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not built | | logic | pending |
 | DRC, LVS, extraction of the core | zero errors, match, C only | pass | | layout | core |
 
-The drawn core cannot reach the channel at ss_cold: code 0 with vc at 1.2 V tops out near 2080 MHz, because the layout's wiring adds about 31 fF to every ring node (`doc/band_plan.md`). The coverage rows, and the swing, kvco and pushing rows that need the LO at 2440 MHz, therefore stay in `signoff/pending` at that corner. The stretch row phase_noise printed no figure, because signoff found that the noise deck never uses `{vdd}` (its rail is ideal). Start-up also prints the rail overshoot (0.09 to 1.32% against a design target of 3%) and the time after enable from which the LO stays within 1% of its final frequency (44 to 132 ns), at code 6 and vc 0.44 V.
+Every transistor row of the specification is met at every corner on the drawn core. The ring reaches ss_cold because the delay cells' n-well is forward-biased by a diode-connected lvt PMOS, whose Vsg follows the PMOS threshold (`doc/band_plan.md`). The stretch row phase_noise printed no figure, because signoff found that the noise deck never uses `{vdd}` (its rail is ideal). Start-up also prints the rail overshoot (0.42 to 1.38% against a design target of 3%) and the time after enable from which the LO stays within 1% of its final frequency (72 to 155 ns), at code 6 and vc 0.44 V.
 
 ![the drawn ring core: delay cells along the axis, each node's bank above and below, band-level inverters and the vc divider on the right](doc/plots/core_layout.png)
 
-`doc/crossings.md` and `doc/mismatch.md` hold the runs outside CI: the whole LO and each block alone at the eight crossing corners, and 30 mismatch samples at tt, ss_hot and ff_cold. The crossings found two things that no row of the specification covers: the regulator leaks about 165 uA when off at hot ff, and the buffers put up to 2.07 V on the mixer gates at 1.98 V.
+`doc/crossings.md` and `doc/mismatch.md` hold the runs outside CI: the whole LO and each block alone at the eight crossing corners, and 30 mismatch samples at tt, ss_hot and ff_cold. The crossings found three things that no row of the specification covers: the regulator leaks about 165 uA when off at hot ff, the buffers put up to 2.07 V on the mixer gates at 1.98 V, and the LO draws up to 7.26 mA at ff_hot (the 7 mA row applies at tt).
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The runs end in SIGNOFF OPEN or FAIL today, because rows and parts in `signoff/pending` are not built or not met.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `signoff/core.toml` ends in SIGNOFF PASS. `signoff/cobring.toml` ends in SIGNOFF OPEN, because the model, the band-search logic and its flow rows in `signoff/pending` are not built yet.
 
 ## Use
 
@@ -86,11 +86,11 @@ make check     # tests of the measurement code
 
 ## CI time
 
-The last whole run of `.ci/run` (commit 0a3c480, on a clean clone of an otherwise idle machine) took 36.0 minutes on 8 cores and 230 CPU-minutes (user and system time of the runs and their ngspice processes). The two configurations run at once and share the cores.
+The last whole run of `.ci/run` (commit af137ea, on a clean clone of an otherwise idle machine) took 43.7 minutes on 8 cores and 286 CPU-minutes (user and system time of the runs and their ngspice processes). The two configurations run at once and share the cores.
 
 | configuration | main run | fault phase | whole run on 8 cores | CPU-minutes | verdict |
 |---|---|---|---|---|---|
-| `signoff/cobring.toml` | 1735 s | 419 s | 35.9 min | 175.6 | OPEN |
-| `signoff/core.toml` | 748 s | 803 s | 25.9 min | 54.5 | OPEN |
+| `signoff/cobring.toml` | 2132 s | 482 s | 43.6 min | 210.0 | OPEN |
+| `signoff/core.toml` | 834 s | 1157 s | 33.2 min | 75.6 | PASS |
 
-This is still over the aim of 30 minutes. `channel` costs 8.0 to 10.7 CPU-minutes a corner (4.0 at ss_cold, where it stops after the coverage search), the 31 runs of `lo` take 66 minutes of run time between them on the shared cores, and `startup`, which starts last, ends the main run about 29 minutes in.
+This is over the aim of 30 minutes, and longer than the 36.0 minutes of the run before the well bias (commit 0a3c480). The `channel` bench now tunes and measures at ss_cold too, where before it stopped after the coverage search, and the core's fault phase took 1157 s against 803 s.
