@@ -42,7 +42,7 @@ The figures below are from one whole run of `.ci/run` on a clean clone (commit a
 
 Every transistor row of the specification is met at every corner on the drawn core. The ring reaches ss_cold because the delay cells' n-well is forward-biased by a diode-connected lvt PMOS, whose Vsg follows the PMOS threshold (`doc/band_plan.md`). The stretch row phase_noise printed no figure, because signoff found that the noise deck never uses `{vdd}` (its rail is ideal). Start-up also prints the rail overshoot (0.42 to 1.38% against a design target of 3%) and the time after enable from which the LO stays within 1% of its final frequency (72 to 155 ns), at code 6 and vc 0.44 V.
 
-![the drawn ring core: delay cells along the axis, each node's bank above and below, band-level inverters and the vc divider on the right](doc/plots/core_layout.png)
+![the drawn ring core: delay cells along the axis, each node's bank above and below, band-level inverters with the well-bias diode at their end, and the vc divider with the well-bias resistor on the right](doc/plots/core_layout.png)
 
 `doc/crossings.md` and `doc/mismatch.md` hold the runs outside CI: the whole LO and each block alone at the eight crossing corners, and 30 mismatch samples at tt, ss_hot and ff_cold. The crossings found three things that no row of the specification covers: the regulator leaks about 165 uA when off at hot ff, the buffers put up to 2.07 V on the mixer gates at 1.98 V, and the LO draws up to 7.26 mA at ff_hot (the 7 mA row applies at tt).
 
