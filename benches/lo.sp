@@ -219,6 +219,9 @@ while done = 0
       if abs(dev) > rail_sag
         echo "lo: pass code $&code vc $&vc vsg $&vsg: the rail is $&dev V off"
         let vsg = vsg - 0.5 * dev
+        if vsg < 0.2
+          let vsg = 0.2
+        end
         if vsg > 1.2
           let vsg = 1.2
         end

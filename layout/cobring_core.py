@@ -225,8 +225,9 @@ class Mos:
                 d.box(VIA1, cx - 0.075, target - 0.075, cx + 0.075, target + 0.075)
 
 
-def tap_strip(drawing, x0, x1, yc, kind, height=0.34):
-    """Substrate (kind "p") or well (kind "n") tie, with li and met1 along it."""
+def tap_strip(drawing, x0, x1, yc, kind, height=0.34, met1=True):
+    """Substrate (kind "p") or well (kind "n") tie, with li along it and met1 unless met1 straps
+    must cross it."""
     d = drawing
     y0, y1 = yc - height / 2, yc + height / 2
     d.box(TAP, x0, y0, x1, y1)
@@ -238,6 +239,8 @@ def tap_strip(drawing, x0, x1, yc, kind, height=0.34):
     for k in range(count):
         d.box(LICON, start + k * 0.34, yc - 0.085, start + k * 0.34 + 0.17, yc + 0.085)
     d.box(LI, x0, yc - 0.085, x1, yc + 0.085)
+    if not met1:
+        return
     count = max(1, int((x1 - x0 - 0.17) // 0.36) + 1)
     span = count * 0.36 - 0.19
     start = snap((x0 + x1) / 2 - span / 2)
@@ -255,18 +258,6 @@ def well_tap(drawing, xc, y0, y1):
     d.box(LI, xc - 0.085, c0 - 0.08, xc + 0.085, c1 + 0.08)
     mcon_column(d, xc, c0, c1)
     d.box(M1, xc - 0.145, c0 - 0.06, xc + 0.145, c1 + 0.06)
-
-
-def well_strip(drawing, x0, x1, yc):
-    """Horizontal n-well tie in li only, so that met1 straps can cross it."""
-    d = drawing
-    d.box(TAP, x0, yc - 0.17, x1, yc + 0.17)
-    d.box(NSDM, x0 - IMPLANT, yc - 0.17 - IMPLANT, x1 + IMPLANT, yc + 0.17 + IMPLANT)
-    count = max(1, int((x1 - x0 - 0.26 + 0.17) // 0.34))
-    start = snap((x0 + x1) / 2 - (count * 0.34 - 0.17) / 2)
-    for k in range(count):
-        d.box(LICON, start + k * 0.34, yc - 0.085, start + k * 0.34 + 0.17, yc + 0.085)
-    d.box(LI, x0, yc - 0.085, x1, yc + 0.085)
 
 
 def mim(drawing, x0, y0, width, length, plate_grow=(0, 0, 0, 0)):
@@ -639,7 +630,7 @@ def core(d):
     for flip in (1, -1):
         d.place(0, flip)
         for x0, x1 in strips:
-            well_strip(d, x0, x1, WELL_STRIP)
+            tap_strip(d, x0, x1, WELL_STRIP, "n", met1=False)
         d.box(MCON, end_x - 0.085, WELL_STRIP - 0.085, end_x + 0.085, WELL_STRIP + 0.085)
         d.vwire(M1, end_x, WELL_LINE, WELL_STRIP + 0.145, 0.29)
         d.stack(M1, M3, end_x, WELL_LINE)

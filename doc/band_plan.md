@@ -8,7 +8,7 @@ The ring runs on a regulated 1.35 V rail, so its frequency spread over the corne
 
 - Bank unit: one 2 x 2.8 um cap_mim_m3_1 per node, binary weights of 1, 2, 4 and 8 units, with the top plate on the ring node. The switches are nfet_01v8_lvt of 0.5, 1, 2 and 4 um, so that the series resistance scales with the capacitance. Their gates are driven from vrail by the core's band-level inverters. Each node's units are placed common-centroid in a 3 x 7 array with four dummies, which are shorted and tied to the substrate.
 - Fine tuning: a pfet_01v8_lvt switch of 16/0.35 um and a 5 x 5 um MIM on each ring node, plus two fine segments (2.5/0.35 um switch, 2 x 2.8 um MIM) on bit 3 of each bank.
-- Well bias: the n-well of the inverter PMOS, the cross-coupled pair, the tuning switches and the start-up hold hangs from a diode-connected pfet_01v8_lvt of 40/0.35 um with 8 kOhm to vss (`cells/cobring_well.spice`). Its Vsg, and so the forward bias of the ring PMOS, is 0.639 V at ss_cold, 0.467 V at tt, 0.466 V at ss_hot, 0.483 V at ff_cold and 0.329 V at ff_hot, at 70 to 120 uA (operating points of the extracted core on a 1.35 V rail). The regular-Vt PMOS is the device that spreads the ring over the corners on a 1.35 V rail: at full gate drive it carries 48 uA/um at ss_cold against 102 uA/um at ff_hot, while the lvt NMOS carries 265 against 339 uA/um (operating points of single devices).
+- Well bias: the n-well of the inverter PMOS, the cross-coupled pair, the tuning switches and the start-up hold hangs from a diode-connected pfet_01v8_lvt of 40/0.35 um with 8 kOhm to vss (`cells/cobring_well.spice`). Its Vsg, and so the forward bias of the ring PMOS, is 0.639 V at ss_cold, 0.467 V at tt, 0.466 V at ss_hot, 0.483 V at ff_cold and 0.329 V at ff_hot, at 70 to 120 uA (operating points of the extracted core of commit b4715da on a 1.35 V rail, design runs made for the design review of the well bias). The regular-Vt PMOS is the device that spreads the ring over the corners on a 1.35 V rail: at full gate drive it carries 48 uA/um at ss_cold against 102 uA/um at ff_hot, while the lvt NMOS carries 265 against 339 uA/um (operating points of single devices).
 - Segment gates: the fine segments' gate g3 follows vcg only while bit 3 is set and sits at vrail otherwise. With the segment gates on vcg at every code, bit 3's open plate swung with the node and the segment switches loaded it through their channels, so the step from code 7 to code 8 was 48 MHz at tt and -17 MHz at ff_hot (schematic, bandplan bench at vc 0.65 V).
 - vc divider: 40 kOhm over 60 kOhm of res_high_po, a ratio of 0.6. The switches are live for vcg between 0 and about 0.7 V, and this ratio spreads that window over the whole 0.1 to 1.2 V control range.
 - Ring: inverter NMOS of 16 um (nfet_01v8_lvt, five fingers) and PMOS of 36 um, cross-coupled pair of 2 um. The NMOS was widened from 13.5 um and the pair cut from 3 um once the drawn wiring was known, which raised code 0 at ss_hot (vc 1.2 V) from 2437 to 2547 MHz.

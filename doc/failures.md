@@ -22,6 +22,7 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 - **Slow PMOS at ss_cold.** On the drawn core, code 0 at ss_cold with vc at 1.2 V reached only 2080 MHz against 2480 MHz (core bench, extracted), after compaction and rebalancing. The regular-Vt inverter PMOS is the corner-sensitive device on a 1.35 V rail: at full gate drive it carries 48 uA/um at ss_cold and 102 uA/um at ff_hot, against 265 and 339 uA/um for the lvt NMOS (operating points of single devices). Widening the ring enough would have cost about 70% more ring current. The delay cells' n-well is now forward-biased by 5/6 of a diode-connected PMOS's Vsg, which follows the PMOS threshold, so the bias is largest at the slow, cold corner. The bank units grew from 2 x 2 to 2 x 2.8 um to pull code 15 back below 2400 MHz at ff_hot. The core's margin at ss_cold went from -400.4 to 66.0 MHz (core bench, extracted, with the final diode source and well ties), see the band plan.
 - **Sources and well tap on one strip.** The first drawing of the well bias moved the axis tie to the new net, but the PMOS sources strap onto that same met1, so LVS found fourteen PMOS sources and a gate on the well's net instead of vrail. The axis strip is now met1 on vrail only. Each delay half has an n-tap between the cross-coupled pair and the tuning switch, and a review then showed that one small tap a half left up to 1.85 kOhm of well between the farthest PMOS and its tap, more than the bias source itself, which brought back the latch-up case of the next note. An li-only n-tap strip now runs along the outer edge of each PMOS row, broken only around the tuning switches and joined to the taps, and both sides' met3 well lines run to the bias.
 - **Well held through a divider.** The first well bias set the well from 5/6 of a pfet_01v8 diode's Vsg through a 30 kOhm over 6 kOhm divider, so the well saw 7 to 15 kOhm. The ring's first edges after `.ic` kicked the well 57 mV low for about 10 ns (a core bench deck at tt run for 80 ns), and 12 of the 31 `lo` runs at tt did not settle within 80 periods (the nominal run still moved 2.2 MHz and the rail 0.4 mV between windows). `channel` could not settle after its supply steps (3.3 MHz at tt and 6.6 MHz at ss_cold between windows). A review of that version also found the latch-up margin cut about a hundredfold, because current pulled out of the well met the divider instead of a tap. The well now hangs directly from a 40/0.35 um diode-connected pfet_01v8_lvt with 8 kOhm to vss, which runs at about 0.1 mA and sources any current pulled out of the well. `lo` at tt settles in 32 periods, and `channel` measures pushing at tt (15.5 MHz/V) and ss_cold (18.5 MHz/V).
+- **DRC on the well ties.** The first met3 well line at 2.0 um from the axis put its via pad 0.2 um from the vc divider's vss line (met3.2), and the first well strip merged into the per-half taps with licons overlapping where they met (licon.1 to licon.3). The line moved to 1.9 um, and the taps now join the strip through tap and li only, with no licon in the joint.
 
 ## Regulator
 
