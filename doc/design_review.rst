@@ -183,7 +183,7 @@ Cases for the drawn core
      - CI time with settled benches, the model and the faults
      - serious
      - Coarse-step settling passes, the layout and core faults in ``signoff/core.toml``, main run and fault phase timed apart
-     - Not met. The last whole run of ``.ci/run`` (commit af137ea, idle machine) took 43.7 minutes on 8 cores and 286 CPU-minutes, with both configurations at once: ``signoff/cobring.toml`` 2132 s of main run and 482 s of fault phase, ``signoff/core.toml`` 834 s and 1157 s. The README records both configurations
+     - Not met. The last whole run of ``.ci/run`` (commit 0d2c56f, idle machine) took 42.3 minutes on 8 cores and 274 CPU-minutes, with both configurations at once: ``signoff/cobring.toml`` 2083 s of main run and 445 s of fault phase, ``signoff/core.toml`` 773 s and 1182 s. The README records both configurations
    * - P4
      - The band bench with no corners cannot see each corner's fit, and a search that clears every bit never counts code 0
      - serious

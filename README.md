@@ -18,7 +18,7 @@ cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a sing
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on a clean clone (commit af137ea), which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers. A range gives the worst and best corner of the five, and the corner named is the worst. The model and the band-search logic are not built yet.
+The figures below are from one whole run of `.ci/run` on a clean clone (commit 0d2c56f), which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers. A range gives the worst and best corner of the five, and the corner named is the worst. The model and the band-search logic are not built yet.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
@@ -86,11 +86,11 @@ make check     # tests of the measurement code
 
 ## CI time
 
-The last whole run of `.ci/run` (commit af137ea, on a clean clone of an otherwise idle machine) took 43.7 minutes on 8 cores and 286 CPU-minutes (user and system time of the runs and their ngspice processes). The two configurations run at once and share the cores.
+The last whole run of `.ci/run` (commit 0d2c56f, on a clean clone of an otherwise idle machine) took 42.3 minutes on 8 cores and 274 CPU-minutes (user and system time of the runs and their ngspice processes). The two configurations run at once and share the cores.
 
 | configuration | main run | fault phase | whole run on 8 cores | CPU-minutes | verdict |
 |---|---|---|---|---|---|
-| `signoff/cobring.toml` | 2132 s | 482 s | 43.6 min | 210.0 | OPEN |
-| `signoff/core.toml` | 834 s | 1157 s | 33.2 min | 75.6 | PASS |
+| `signoff/cobring.toml` | 2083 s | 445 s | 42.1 min | 201.5 | OPEN |
+| `signoff/core.toml` | 773 s | 1182 s | 32.6 min | 72.3 | PASS |
 
-This is over the aim of 30 minutes, and longer than the 36.0 minutes of the run before the well bias (commit 0a3c480). The `channel` bench now tunes and measures at ss_cold too, where before it stopped after the coverage search, and the core's fault phase took 1157 s against 803 s.
+This is over the aim of 30 minutes, and longer than the 36.0 minutes of the run before the well bias (commit 0a3c480). The `channel` bench now tunes and measures at ss_cold too, where before it stopped after the coverage search, and the core's fault phase took 1182 s against 803 s.
