@@ -28,12 +28,14 @@ VIA2 = (69, 44)
 M3 = (70, 20)
 VIA3 = (70, 44)
 M4 = (71, 20)
+VIA4 = (71, 44)
+M5 = (72, 20)
 CAPM = (89, 44)
 LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
 
-METALS = [LI, M1, M2, M3, M4]
-CUTS = {LI: MCON, M1: VIA1, M2: VIA2, M3: VIA3}
+METALS = [LI, M1, M2, M3, M4, M5]
+CUTS = {LI: MCON, M1: VIA1, M2: VIA2, M3: VIA3, M4: VIA4}
 
 # cut size, cut space, enclosure below and above (narrow side, wide side); pads here take the
 # wide enclosure on all four sides
@@ -42,6 +44,7 @@ CUT_RULES = {
     VIA1: (0.15, 0.17, (0.055, 0.085), (0.055, 0.085)),
     VIA2: (0.20, 0.20, (0.04, 0.085), (0.065, 0.065)),
     VIA3: (0.20, 0.20, (0.06, 0.09), (0.065, 0.065)),
+    VIA4: (0.80, 0.80, (0.19, 0.19), (0.31, 0.31)),
 }
 
 # DEVICE RULES
@@ -52,6 +55,11 @@ LVT_MARGIN = 0.18
 STRAP = 0.26          # met1 strap over each source and drain
 MIM_MARGIN = 0.14
 SPLIT = 0.5           # share of a finger under each met1 strap of the ring devices and switches
+BAR_STRAPPED = 0.36   # poly bar deep enough for licons clear of the diffusion
+BAR_CONTACT_GAP = 0.24   # licon on the bar to p+ diffusion or tap
+DUMMY_GAP = 0.1       # dummy poly to the diffusion end
+DUMMY_INSET = 0.08    # dummy poly ends short of the bars
+FAR_BAR = True
 
 
 def snap(value):
@@ -156,7 +164,10 @@ class Mos:
     """
 
     def __init__(self, drawing, x0, y0, width, length, fingers, kind, *, source_to, drain_to, lvt=False,
-                 bar="top", pad="left", source_via=True, drain_via=True, cover=1.0):
+                 bar="top", pad="left", source_via=True, drain_via=True, cover=1.0, strap_bar=False,
+                 end_dummies=False):
+        """strap_bar draws a bar with a licon on every finger and li and met1 along it; with
+        FAR_BAR set the fingers get a second one at their far ends, joined in met1 at the pad."""
         self.x0, self.y0 = x0, y0
         pitch = length + SD
         self.x1 = x0 + fingers * length + (fingers + 1) * SD
@@ -170,32 +181,70 @@ class Mos:
             d.box(LVTN, x0 - LVT_MARGIN, y0 - LVT_MARGIN, self.x1 + LVT_MARGIN, self.y1 + LVT_MARGIN)
 
         # gates and bar
+        # A strapped bar is deep enough for a licon under every finger, with li and met1 along it,
+        # so no finger sits behind more than a short poly stub.
+        depth = BAR_STRAPPED if strap_bar else 0.2
+        sign = 1 if bar == "top" else -1
         bar_near = self.y1 + ENDCAP if bar == "top" else y0 - ENDCAP
-        bar_far = bar_near + 0.2 if bar == "top" else bar_near - 0.2
+        bar_far = bar_near + sign * depth
+        # poly span of every finger: to the bar, or to both bars when strapped
+        both = strap_bar and FAR_BAR
+        if both:
+            span = (y0 - ENDCAP - depth, self.y1 + ENDCAP + depth)
+        elif bar == "top":
+            span = (y0 - ENDCAP, bar_far)
+        else:
+            span = (bar_far, self.y1 + ENDCAP)
         self.gates = []
         for k in range(fingers):
             gx = x0 + SD + k * pitch
             self.gates.append(gx)
-            if bar == "top":
-                d.box(POLY, gx, y0 - ENDCAP, gx + length, bar_far)
-            else:
-                d.box(POLY, gx, bar_far, gx + length, self.y1 + ENDCAP)
+            d.box(POLY, gx, span[0], gx + length, span[1])
+
+        # floating dummy poly beyond each end of the row, clear of the bars
+        ends = [self.gates[0], self.gates[-1] + length]
+        if end_dummies:
+            for gx in (x0 - DUMMY_GAP - length, self.x1 + DUMMY_GAP):
+                d.box(POLY, gx, y0 + DUMMY_INSET, gx + length, self.y1 - DUMMY_INSET)
 
         # gate contact beyond the diffusion end
-        if pad == "left":
-            px = x0 - 0.335
-            d.box(POLY, px - 0.165, min(bar_near, bar_far), self.gates[-1] + length, max(bar_near, bar_far))
+        if strap_bar:
+            py = bar_near + sign * (BAR_CONTACT_GAP + 0.085 - ENDCAP)
         else:
-            px = self.x1 + 0.335
-            d.box(POLY, self.gates[0], min(bar_near, bar_far), px + 0.165, max(bar_near, bar_far))
-        py = (bar_near + bar_far) / 2 + (0.065 if bar == "top" else -0.065)
-        d.box(POLY, px - 0.165, py - 0.165, px + 0.165, py + 0.165)
+            py = (bar_near + bar_far) / 2 + (0.065 if bar == "top" else -0.065)
+        clear = 0.5 if end_dummies else 0.335
+        if pad == "left":
+            px = x0 - clear
+            reach = (px - 0.165, ends[1] + (0.09 if strap_bar else 0))
+        else:
+            px = self.x1 + clear
+            reach = (ends[0] - (0.09 if strap_bar else 0), px + 0.165)
+        bars = [(min(bar_near, bar_far), max(bar_near, bar_far))]
+        if both:
+            bars = [(span[0], y0 - ENDCAP), (self.y1 + ENDCAP, span[1])]
+        for b0, b1 in bars:
+            d.box(POLY, reach[0], b0, reach[1], b1)
+        if not strap_bar:
+            d.box(POLY, px - 0.165, py - 0.165, px + 0.165, py + 0.165)
         d.box(LICON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
         d.box(NPC, px - 0.185, py - 0.185, px + 0.185, py + 0.185)
         d.box(LI, px - 0.085, py - 0.165, px + 0.085, py + 0.165)
         d.box(MCON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
         d.box(M1, px - 0.16, py - 0.16, px + 0.16, py + 0.16)
         self.pad = (px, py)
+
+        if strap_bar:
+            far = py - sign * (self.y1 - y0 + 2 * (BAR_CONTACT_GAP + 0.085))
+            lo, hi = min(px, self.gates[0]), max(px, self.gates[-1] + length)
+            for y in ((py, far) if both else (py,)):
+                for cx in [px] + [gx + length / 2 for gx in self.gates]:
+                    d.box(LICON, cx - 0.085, y - 0.085, cx + 0.085, y + 0.085)
+                    d.box(MCON, cx - 0.085, y - 0.085, cx + 0.085, y + 0.085)
+                d.box(NPC, lo - 0.185, y - 0.185, hi + 0.185, y + 0.185)
+                d.box(LI, lo - 0.085, y - 0.165, hi + 0.085, y + 0.165)
+                d.box(M1, lo - 0.16, y - 0.145, hi + 0.16, y + 0.145)
+            if both:
+                d.box(M1, px - 0.145, min(py, far), px + 0.145, max(py, far))
 
         # source and drain straps
         self.sources, self.drains = [], []
@@ -211,16 +260,15 @@ class Mos:
 
             # With cover under 1 each strap's met1 covers only its share of the finger towards its
             # own exit, never less than two mcons, and li carries the rest, so source and drain met1
-            # overlap less. The li it adds (about 10 squares of 12.8 Ohm in the inverter PMOS) is not
-            # in the C-only extraction.
+            # overlap less. A target inside the diffusion is an exit on the nearer half.
             reach = snap(min(l1 - l0, max(cover * (l1 - l0), 0.53)))
-            if target > l1:
+            high = target > l1 or (target >= l0 and l1 - target < target - l0)
+            if high:
                 l0 = l1 - reach
             else:
                 l1 = l0 + reach
             mcon_column(d, cx, l0 + 0.06, l1 - 0.06)
-            end = target + 0.16 if target > l1 else target - 0.16
-            d.box(M1, cx - STRAP / 2, min(l0, end), cx + STRAP / 2, max(l1, end))
+            d.box(M1, cx - STRAP / 2, min(l0, target - 0.16), cx + STRAP / 2, max(l1, target + 0.16))
             if use_via:
                 d.box(VIA1, cx - 0.075, target - 0.075, cx + 0.075, target + 0.075)
 
@@ -271,8 +319,8 @@ def mim(drawing, x0, y0, width, length, plate_grow=(0, 0, 0, 0)):
     d.box(CAPM, x0, y0, x1, y1)
     left, bottom, right, top = plate_grow
     d.box(M3, x0 - MIM_MARGIN - left, y0 - MIM_MARGIN - bottom, x1 + MIM_MARGIN + right, y1 + MIM_MARGIN + top)
-    columns = int((width - 0.6 + 0.2) // 0.4)
-    rows = int((length - 0.6 + 0.2) // 0.4)
+    columns = (round(width * 1000) - 400) // 400
+    rows = (round(length * 1000) - 400) // 400
     cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
     sx, sy = columns * 0.4 - 0.2, rows * 0.4 - 0.2
     for i in range(columns):
@@ -315,14 +363,30 @@ TRACKS = {1: 13.6, 2: 14.8, 3: 16.0}     # ring wire of each node, met3
 TRACK_WIDTH = 0.3
 
 # delay cell rows
+# Side a, y away from the axis. The PMOS sources leave the low half of their fingers through
+# via1 to a met2 strip and the met3 vrail strap above it; the drains leave the high half to a
+# met2 output bus that stays over the diffusion, so no met1 crosses the well ties. The NMOS
+# mirror this towards their own vss strap.
 ROW_A = 0.9          # PMOS diffusion
-WELL_LINE = 1.9      # met3 joining the well taps of a side
-CELL_WELL_TAP = 8.185
-WELL_STRIP = 4.94    # n-tap along the PMOS row's outer edge, broken around the tuning switches
+VRAIL_STRIP = 1.35   # met2 on the PMOS sources
+VRAIL_STRAP = (1.2, 2.45)
+WELL_LINE = 3.0      # met3 joining the well taps of a side
+OUT_BUS = 4.05
+WELL_STRIP = 5.32    # n-tap along the PMOS row's outer edge, broken around the tuning switches
+WELL_EDGE = 5.7
+PTAP_WELL = 6.10     # p-tap between the well edge and the NMOS row
+ROW_B = 6.95         # NMOS diffusion
+DRAIN_BUS = 7.4
+VSS_STRIP = 9.7      # met2 on the NMOS sources
+PTAP_B = 11.0
+VSS_STRAP = (9.45, 11.6)
+CELL_WELL_TAP = 8.9
 TA_BUS = 0.65
-OUT_BUS = 5.4
-ROW_B = 6.2          # NMOS diffusion
-PTAP_B = 10.2
+TA_DROP = 9.9        # met4 from the tuning source bus to its capacitor
+INVERTER_X = 1.1
+CROSS_X = 6.8
+TUNE_X = 9.6
+HOLD_X = 12.9
 PMOS_WIDTH, PMOS_FINGERS = 3.6, 10
 NMOS_WIDTH, NMOS_FINGERS = 3.2, 5
 CROSS_WIDTH, CROSS_FINGERS = 1.0, 2
@@ -330,6 +394,7 @@ TUNE_WIDTH, TUNE_FINGERS, TUNE_LENGTH = 4.0, 4, 0.35
 TUNE_MIM = (4.2, 7.0, 5.0, 5.0)
 HOLD_P_WIDTH, HOLD_P_FINGERS = 2.0, 2
 HOLD_N_WIDTH = 2.0
+VSS_TIES = (0.8, 2.2, 3.4, 10.5, 11.9, 13.3, 14.5)   # met1 to met3 on the outer tap, none under the MIM
 
 # BANK
 UNIT, UNIT_LENGTH = 2.0, 2.8
@@ -370,29 +435,35 @@ def delay_half(d, cell, side):
     first = cell == "x1"
 
     # row A, PMOS
-    xpa = Mos(d, 0.935, ROW_A, PMOS_WIDTH, 0.15, PMOS_FINGERS, "p", bar="bottom", pad="left",
-              source_to=0.0, drain_to=OUT_BUS, source_via=False, cover=SPLIT)
+    xpa = Mos(d, INVERTER_X, ROW_A, PMOS_WIDTH, 0.15, PMOS_FINGERS, "p", bar="bottom", pad="left",
+              source_to=VRAIL_STRIP, drain_to=OUT_BUS, cover=SPLIT, strap_bar=True, end_dummies=True)
     cross_pad = "left" if side == "a" else "right"
-    xxa = Mos(d, 6.3, ROW_A, CROSS_WIDTH, 0.15, CROSS_FINGERS, "p", bar="bottom", pad=cross_pad,
-              source_to=0.0, drain_to=OUT_BUS, source_via=False, cover=SPLIT)
-    xta = Mos(d, 8.9, ROW_A, TUNE_WIDTH, TUNE_LENGTH, TUNE_FINGERS, "p", lvt=True, bar="bottom", pad="left",
+    xxa = Mos(d, CROSS_X, ROW_A, CROSS_WIDTH, 0.15, CROSS_FINGERS, "p", bar="bottom", pad=cross_pad,
+              source_to=VRAIL_STRIP, drain_to=OUT_BUS, cover=SPLIT)
+    xta = Mos(d, TUNE_X, ROW_A, TUNE_WIDTH, TUNE_LENGTH, TUNE_FINGERS, "p", lvt=True, bar="bottom", pad="left",
               source_to=TA_BUS, drain_to=OUT_BUS, cover=SPLIT)
     right = xta.drains[-1]
+    sources = xpa.sources + xxa.sources
     well_tap(d, CELL_WELL_TAP, ROW_A + 0.3, ROW_A + PMOS_WIDTH - 0.3)
     top = ROW_A + PMOS_WIDTH - 0.3
     d.box(TAP, CELL_WELL_TAP - 0.17, top - 0.1, CELL_WELL_TAP + 0.17, WELL_STRIP)
     d.box(NSDM, CELL_WELL_TAP - 0.295, top - 0.1, CELL_WELL_TAP + 0.295, WELL_STRIP)
     d.box(LI, CELL_WELL_TAP - 0.085, top - 0.3, CELL_WELL_TAP + 0.085, WELL_STRIP)
+    d.vwire(M1, CELL_WELL_TAP, top, WELL_STRIP, 0.29)
     d.stack(M1, M3, CELL_WELL_TAP, WELL_LINE)
     if first:
-        hold = Mos(d, 12.2, ROW_A, HOLD_P_WIDTH, 0.15, HOLD_P_FINGERS, "p", bar="bottom", pad="right",
-                   source_to=0.0, drain_to=OUT_BUS, source_via=False, cover=SPLIT)
+        hold = Mos(d, HOLD_X, ROW_A, HOLD_P_WIDTH, 0.15, HOLD_P_FINGERS, "p", bar="bottom", pad="right",
+                   source_to=VRAIL_STRIP, drain_to=OUT_BUS, cover=SPLIT)
         right = hold.drains[-1]
+        sources += hold.sources
         d.box(PSDM, xta.x1, ROW_A - IMPLANT, hold.x0, ROW_A + HOLD_P_WIDTH + IMPLANT)
 
-    # output bus and source buses
+    # output bus, tuning source bus and vrail strip
     d.hwire(M2, xpa.drains[0] - 0.16, right + 0.16, OUT_BUS, 0.32)
     d.hwire(M2, xta.sources[0] - 0.16, xta.sources[-1] + 0.16, TA_BUS, 0.32)
+    d.hwire(M2, min(sources) - 0.25, max(sources) + 0.25, VRAIL_STRIP, 0.5)
+    for x in sources:
+        d.box(VIA2, x - 0.1, VRAIL_STRAP[0] + 0.1, x + 0.1, VRAIL_STRAP[0] + 0.3)
 
     # tuning gate down to vcg on the axis
     px, py = xta.pad
@@ -406,24 +477,35 @@ def delay_half(d, cell, side):
     d.stack(M2, M4, px, -OUT_BUS)
 
     # row B, NMOS
-    xna = Mos(d, 0.935, ROW_B, NMOS_WIDTH, 0.15, NMOS_FINGERS, "n", lvt=True, bar="bottom", pad="left",
-              source_to=PTAP_B, drain_to=OUT_BUS, source_via=False, cover=SPLIT)
+    xna = Mos(d, INVERTER_X, ROW_B, NMOS_WIDTH, 0.15, NMOS_FINGERS, "n", lvt=True, bar="bottom", pad="left",
+              source_to=VSS_STRIP, drain_to=DRAIN_BUS, cover=SPLIT, strap_bar=True, end_dummies=True)
+    drains = xna.drains
     if first:
-        hold_n = Mos(d, 12.2, ROW_B, HOLD_N_WIDTH, 0.15, 1, "n", bar="bottom", pad="right",
-                     source_to=PTAP_B, drain_to=OUT_BUS, source_via=False, cover=SPLIT)
+        hold_n = Mos(d, HOLD_X, ROW_B, HOLD_N_WIDTH, 0.15, 1, "n", bar="bottom", pad="right",
+                     source_to=PTAP_B, drain_to=DRAIN_BUS, source_via=False, cover=SPLIT)
+        drains = drains + hold_n.drains
+    d.hwire(M2, min(drains) - 0.16, max(drains) + 0.16, DRAIN_BUS, 0.32)
+    for x in xna.drains:
+        d.vwire(M2, x, OUT_BUS, DRAIN_BUS, 0.32)
+    d.hwire(M2, xna.sources[0] - 0.25, xna.sources[-1] + 0.25, VSS_STRIP, 0.5)
+    for x in xna.sources:
+        d.box(VIA2, x - 0.1, VSS_STRAP[0] + 0.15, x + 0.1, VSS_STRAP[0] + 0.35)
 
     # input gates up to met4
     for pad in (xpa.pad, xna.pad):
         d.stack(M1, M4, *pad)
     d.vwire(M4, IN_TAP, xpa.pad[1], xna.pad[1], 0.4)
 
-    # tuning capacitor, top plate on ta and bottom plate to the substrate tie
+    # tuning capacitor, top plate on ta and bottom plate on the vss strap
     x0, y0, width, length = TUNE_MIM
     mim(d, x0, y0, width, length, plate_grow=(0.5, 0, 0, 0))
-    d.stack(M1, M3, x0 - 0.4, PTAP_B)
-    d.stack(M2, M4, 9.2, TA_BUS)
-    d.vwire(M4, 9.2, TA_BUS, y0 + 0.6, 0.4)
-    d.hwire(M4, 8.4, 9.4, y0 + 0.45, 0.4)
+    d.stack(M2, M4, TA_DROP, TA_BUS)
+    d.vwire(M4, TA_DROP, TA_BUS, y0 + 0.6, 0.4)
+    d.hwire(M4, 8.4, TA_DROP + 0.2, y0 + 0.45, 0.4)
+
+    # vss ties from the outer p-tap up to the strap
+    for x in VSS_TIES:
+        d.stack(M1, M3, x, PTAP_B, columns=2)
 
     return xpa, xxa, xta, xna, (hold if first else None), (hold_n if first else None)
 
@@ -580,10 +662,8 @@ def gate_up(d, lower, upper, bus):
 
 def core(d):
     # AXIS
-    # The axis carries the PMOS sources on vrail, and the well is tapped in each half on its own net.
     d.place(0, 1)
-    d.hwire(M1, 0.14, 3 * PITCH - 0.14, 0.0, 0.29)
-    d.box(NWELL, -0.1, -5.3, 3 * PITCH + 0.1, 5.3)
+    d.box(NWELL, -0.1, -WELL_EDGE, 3 * PITCH + 0.1, WELL_EDGE)
     d.hwire(M2, 0.0, VCG_X + 0.25, 0.0, 0.3)
 
     for cell, position in CELL_ORDER.items():
@@ -596,12 +676,14 @@ def core(d):
     # ties along the rows
     for flip in (1, -1):
         d.place(0, flip)
+        tap_strip(d, 0.2, 3 * PITCH - 0.2, PTAP_WELL, "p")
         tap_strip(d, 0.2, 3 * PITCH - 0.2, PTAP_B, "p")
         tap_strip(d, 0.2, 3 * PITCH - 0.2, PTAP_BANK, "p")
         tap_strip(d, 0.2, 3 * PITCH - 0.2, NTAP_BANK, "n")
         d.box(NWELL, -0.1, PTAP_BANK + 0.45, 3 * PITCH + 0.1, NTAP_BANK + 0.4)
 
     # ring wires
+    # a3 and b3 run on to the block's right edge, where the buffers take them.
     for side, flip in (("a", 1), ("b", -1)):
         d.place(0, flip)
         for number in (1, 2, 3):
@@ -610,41 +692,81 @@ def core(d):
             y = TRACKS[number]
             out_x = driver * PITCH + OUT_TAP
             in_x = load * PITCH + IN_TAP
-            d.hwire(M3, min(out_x, in_x) - 0.3, max(out_x, in_x) + 0.3, y, TRACK_WIDTH)
+            end = EDGE_X if number == 3 else max(out_x, in_x) + 0.3
+            d.hwire(M3, min(out_x, in_x) - 0.3, end, y, TRACK_WIDTH)
             d.vwire(M2, out_x - 0.2, OUT_BUS, y, 0.32)
             d.via(M2, out_x - 0.2, y)
             d.vwire(M4, in_x, ROW_B - 0.3, y, 0.4)
             d.via(M3, in_x, y)
             d.via(M3, out_x - 0.2, y)
-            d.label(M3, f"{side}{number}", (out_x + in_x) / 2, y)
+            if number == 3:
+                d.label(M3, f"{side}{number}", EDGE_X - 0.3, y)
+            else:
+                d.label(M3, f"{side}{number}", (out_x + in_x) / 2, y)
 
         # bank buses
         for name, y in BUSES.items():
             d.hwire(M3, 0.0, VCG_X + 0.4, y, BUS_WIDTH)
 
-    # well ties along each side, joined through the cells' taps and at the right end, and well
-    # lines on to the well bias
-    strips = [(0.3, 8.5)] + [(k * PITCH + 12.15, (k + 1) * PITCH + 8.5) for k in (0, 1)]
-    strips.append((2 * PITCH + 12.15, 3 * PITCH - 0.3))
+    # well ties along each side in li and met1, each piece on a cell's tap or the end line, and
+    # well lines on to the well bias
+    strips = [(0.3, CELL_WELL_TAP + 0.3)]
+    strips += [(k * PITCH + TUNE_X + 3.25, (k + 1) * PITCH + CELL_WELL_TAP + 0.3) for k in (0, 1)]
+    strips.append((2 * PITCH + TUNE_X + 3.25, 3 * PITCH - 0.3))
     end_x = 3 * PITCH - 0.6
     for flip in (1, -1):
         d.place(0, flip)
         for x0, x1 in strips:
-            tap_strip(d, x0, x1, WELL_STRIP, "n", met1=False)
-        d.box(MCON, end_x - 0.085, WELL_STRIP - 0.085, end_x + 0.085, WELL_STRIP + 0.085)
-        d.vwire(M1, end_x, WELL_LINE, WELL_STRIP + 0.145, 0.29)
+            tap_strip(d, x0, x1, WELL_STRIP, "n")
+        d.vwire(M1, end_x, WELL_LINE, WELL_STRIP, 0.29)
         d.stack(M1, M3, end_x, WELL_LINE)
         d.hwire(M3, CELL_WELL_TAP - 0.25, WELL_X + 0.25, WELL_LINE, 0.3)
 
 
+def supplies(d):
+    """vrail and vss straps in met3 over the rows, met4 columns at both ends and met5 between the
+    columns, so that each strap is fed from both ends."""
+    d.place(0, 1)
+    for x, reach, width in ((LEFT_VRAIL_X, VRAIL_STRAP[1] + 0.2, COLUMN_WIDTH),
+                            (LEFT_VSS_X, VSS_STRAP[1] + 0.2, COLUMN_WIDTH)):
+        d.vwire(M4, x, -reach, reach, width)
+    straps = ((VRAIL_STRAP, LEFT_VRAIL_X, VRAIL_X), (VSS_STRAP, LEFT_VSS_X, VSS_X))
+    for flip in (1, -1):
+        d.place(0, flip)
+        for (y0, y1), left, right in straps:
+            d.box(M3, left - COLUMN_WIDTH / 2, y0, right + COLUMN_WIDTH / 2, y1)
+            rows = int((y1 - y0 - 0.2) // 0.4)
+            for x in (left, right):
+                d.via(M3, x, (y0 + y1) / 2, columns=3, rows=rows, pad=False)
+        d.via(M4, LEFT_VSS_X, sum(VSS_STRAP) / 2, columns=1, rows=2, pad=False)
+        d.via(M4, VSS_X, sum(VSS_STRAP) / 2, columns=1, rows=2, pad=False)
+        d.box(M5, LEFT_VSS_X - COLUMN_WIDTH / 2, sum(VSS_STRAP) / 2 - 1.6, VSS_X + COLUMN_WIDTH / 2,
+              sum(VSS_STRAP) / 2 + 1.6)
+    d.place(0, 1)
+    d.box(M5, LEFT_VRAIL_X - COLUMN_WIDTH / 2, -1.6, VRAIL_X + COLUMN_WIDTH / 2, 1.6)
+    for x in (LEFT_VRAIL_X, VRAIL_X):
+        d.via(M4, x, 0.0, columns=1, rows=2, pad=False)
+
+    # substrate tie between well and NMOS, joined to the outer tie at both ends
+    for flip in (1, -1):
+        d.place(0, flip)
+        for x in (0.1, 3 * PITCH - 0.13):
+            d.vwire(M1, x, PTAP_WELL, PTAP_B, 0.26)
+
+
 # PERIPHERY
 BASE = 3 * PITCH
+COLUMN_WIDTH = 1.6   # supply columns, wide enough for two via4 rows
 VRAIL_X = BASE + 1.4
-VSS_X = BASE + 2.4
-LEVEL_X = {3: BASE + 3.6, 2: BASE + 4.5, 1: BASE + 5.4, 0: BASE + 6.3}
-VCG_X = BASE + 7.2
-RUN_X = BASE + 8.0
-GATE_COLUMN = BASE + 8.8
+VSS_X = BASE + 3.4
+LEFT_VRAIL_X = -1.2
+LEFT_VSS_X = -3.2
+PERIPHERY = BASE + 2.0
+LEVEL_X = {3: PERIPHERY + 3.6, 2: PERIPHERY + 4.5, 1: PERIPHERY + 5.4, 0: PERIPHERY + 6.3}
+VCG_X = PERIPHERY + 7.2
+RUN_X = PERIPHERY + 8.0
+GATE_COLUMN = PERIPHERY + 8.8
+HOLD_LINE = 0.7      # met3 from the PMOS hold gates, clear of the vcg stack
 COLUMN_PITCH = 2.2
 INV_P = 1.8          # PMOS diffusion
 INV_N = 5.2          # NMOS diffusion
@@ -652,11 +774,12 @@ INV_NTAP = 0.9
 INV_PTAP = 6.7
 INV_MID = 3.7        # first-stage outputs
 INV_OUT = 4.3        # band levels
-DIVIDER_X = BASE + 9.8
+DIVIDER_X = PERIPHERY + 9.8
 DIVIDER_PITCH = 1.27
 DIVIDER_SEGMENT = 20.8
 DIVIDER_TOP = -4.5
-VC_MIM = (BASE + 9.2, 12.0, 16.0, 16.0)
+VC_MIM = (PERIPHERY + 9.2, 17.6, 16.0, 16.0)   # above a3's track
+EDGE_X = PERIPHERY + 41.0
 WELL_X = DIVIDER_X + 4.5 * DIVIDER_PITCH
 LOAD_X = DIVIDER_X + 5 * DIVIDER_PITCH
 LOAD_BODY = 8.32     # 8 kOhm
@@ -685,36 +808,41 @@ def periphery(d):
     top = BUSES["vcg"]
 
     # supplies
-    d.vwire(M4, VRAIL_X, -NTAP_BANK - 0.3, NTAP_BANK + 0.3, 0.6)
-    d.vwire(M4, VSS_X, -PTAP_BANK - 0.3, PTAP_BANK + 0.3, 0.6)
+    d.vwire(M4, VRAIL_X, -NTAP_BANK - 0.3, NTAP_BANK + 0.3, COLUMN_WIDTH)
+    d.vwire(M4, VSS_X, -PTAP_BANK - 0.3, PTAP_BANK + 0.3, COLUMN_WIDTH)
     for flip in (1, -1):
         d.place(0, flip)
         d.hwire(M1, 3 * PITCH - 0.3, VRAIL_X + 0.2, NTAP_BANK, 0.29)
         d.stack(M1, M4, VRAIL_X, NTAP_BANK)
-        for y in (PTAP_B, PTAP_BANK):
-            d.hwire(M1, 3 * PITCH - 0.3, VSS_X + 0.2, y, 0.29)
-            d.stack(M1, M4, VSS_X, y)
-    d.place(0, 1)
-    d.hwire(M1, 3 * PITCH - 0.3, 3 * PITCH + 0.3, 0.0, 0.29)
-    d.vwire(M1, 3 * PITCH + 0.15, 0.0, INV_NTAP, 0.29)
+        d.hwire(M1, 3 * PITCH - 0.3, VSS_X + 0.2, PTAP_B, 0.29)
+        d.stack(M1, M3, VSS_X, PTAP_B)
+        d.hwire(M1, 3 * PITCH - 0.3, VSS_X + 0.2, PTAP_BANK, 0.29)
+        d.stack(M1, M4, VSS_X, PTAP_BANK)
 
     # hold gates of cell x1
+    # Each of the four gates leaves through the same stack and a met3 line to the right: the PMOS
+    # on side a to vrail and on side b to run, the NMOS on side a to runb and on side b to vss.
     origin = CELL_ORDER["x1"] * PITCH
-    hold_p_pad = origin + 12.2 + HOLD_P_FINGERS * 0.15 + (HOLD_P_FINGERS + 1) * SD + 0.335
-    hold_n_pad = origin + 12.2 + 0.15 + 2 * SD + 0.335
-    d.vwire(M1, hold_p_pad, 0.0, ROW_A - 0.295, 0.32)
-    d.via(M1, hold_p_pad, -(ROW_A - 0.295))
-    d.hwire(M2, hold_p_pad - 0.16, RUN_X + 0.16, -(ROW_A - 0.295), 0.32)
-    d.stack(M1, M2, hold_n_pad, -(ROW_B - 0.295))
-    d.vwire(M2, hold_n_pad, -PTAP_B, -(ROW_B - 0.295), 0.32)
-    d.via(M1, hold_n_pad, -PTAP_B)
+    hold_p_pad = origin + HOLD_X + HOLD_P_FINGERS * 0.15 + (HOLD_P_FINGERS + 1) * SD + 0.335
+    hold_n_pad = origin + HOLD_X + 0.15 + 2 * SD + 0.335
+    for flip in (1, -1):
+        d.place(0, flip)
+        d.stack(M1, M3, hold_p_pad, ROW_A - 0.295)
+        d.stack(M1, M3, hold_n_pad, ROW_B - 0.295)
+    d.place(0, 1)
+    d.hwire(M3, hold_p_pad - 0.25, VRAIL_X + 0.25, HOLD_LINE, 0.3)
+    d.box(M3, VRAIL_X - 0.25, HOLD_LINE - 0.15, VRAIL_X + 0.25, VRAIL_STRAP[0] + 0.1)
+    d.hwire(M3, hold_p_pad - 0.25, RUN_X + 0.25, -HOLD_LINE, 0.3)
+    d.via(M2, RUN_X, -HOLD_LINE)
+    d.hwire(M3, hold_n_pad - 0.25, VSS_X + 0.25, -(ROW_B - 0.295), 0.4)
+    d.via(M3, VSS_X, -(ROW_B - 0.295))
 
     # band levels and start-up inverter
     columns = []
     for k in range(9):
         columns.append(GATE_COLUMN + 0.5 + k * COLUMN_PITCH)
     run_gate, run_out = inverter(d, columns[0], 0.84, 1, 0.42, INV_MID)
-    d.vwire(M2, RUN_X, -(ROW_A - 0.295), INV_MID - 0.6, 0.32)
+    d.vwire(M2, RUN_X, -HOLD_LINE - 0.16, INV_MID - 0.6, 0.32)
     d.hwire(M2, RUN_X - 0.16, run_gate + 0.16, INV_MID - 0.6, 0.32)
     d.via(M1, run_gate, INV_MID - 0.6)
     d.label(M2, "run", RUN_X, 2.0)
@@ -722,7 +850,6 @@ def periphery(d):
     d.hwire(M2, run_out[1], run_out[1] + 0.6, INV_MID, 0.32)
     d.vwire(M3, run_out[1] + 0.4, INV_MID, ROW_B - 0.295, 0.4)
     d.hwire(M3, hold_n_pad - 0.25, run_out[1] + 0.6, ROW_B - 0.295, 0.4)
-    d.stack(M1, M3, hold_n_pad, ROW_B - 0.295)
     for bit in (3, 2, 1, 0):
         first = columns[1 + 2 * (3 - bit)]
         second = columns[2 + 2 * (3 - bit)]
@@ -751,10 +878,11 @@ def periphery(d):
     tap_strip(d, GATE_COLUMN - 0.3, right, INV_NTAP, "n")
     tap_strip(d, GATE_COLUMN - 0.3, right, INV_PTAP, "p")
     d.box(NWELL, GATE_COLUMN - 0.6, INV_NTAP - 0.5, right + 0.4, 4.0)
-    d.hwire(M1, 3 * PITCH, GATE_COLUMN, INV_NTAP, 0.29)
+    d.hwire(M1, VRAIL_X, GATE_COLUMN, INV_NTAP, 0.29)
     d.hwire(M1, VSS_X - 0.2, GATE_COLUMN, INV_PTAP, 0.29)
     d.stack(M1, M4, VRAIL_X, INV_NTAP + 0.0)
-    d.stack(M1, M4, VSS_X, INV_PTAP)
+    d.vwire(M1, VSS_X, INV_PTAP, INV_PTAP + 1.2, 0.29)
+    d.stack(M1, M4, VSS_X, INV_PTAP + 1.2)
 
     # level and vcg verticals to both bank buses
     for bit, x in LEVEL_X.items():
@@ -782,10 +910,10 @@ def periphery(d):
     d.stack(M1, M4, DIVIDER_X + 2 * DIVIDER_PITCH, bottom - 0.7)
     d.vwire(M1, DIVIDER_X + 2 * DIVIDER_PITCH, bottom - 0.7, bottom, 0.3)
     d.hwire(M4, VCG_X, DIVIDER_X + 2 * DIVIDER_PITCH + 0.25, bottom - 0.7, 0.5)
-    d.vwire(M1, DIVIDER_X + 4 * DIVIDER_PITCH, top_y, top_y + 0.8, 0.3)
-    d.stack(M1, M3, DIVIDER_X + 4 * DIVIDER_PITCH, top_y + 0.8)
-    d.hwire(M3, VSS_X, DIVIDER_X + 4 * DIVIDER_PITCH + 0.25, top_y + 0.8, 0.5)
-    d.via(M3, VSS_X, top_y + 0.8)
+    d.vwire(M1, DIVIDER_X + 4 * DIVIDER_PITCH, top_y, top_y + 1.4, 0.3)
+    d.stack(M1, M3, DIVIDER_X + 4 * DIVIDER_PITCH, top_y + 1.4)
+    d.hwire(M3, VSS_X, DIVIDER_X + 4 * DIVIDER_PITCH + 0.25, top_y + 1.4, 0.5)
+    d.via(M3, VSS_X, top_y + 1.4)
 
     # well bias load, beside the vc divider, foot on the well line and head on vss
     (_, load_foot), (_, load_head) = high_po(d, LOAD_X, DIVIDER_TOP - LOAD_BODY, LOAD_BODY)
@@ -796,8 +924,9 @@ def periphery(d):
     for y in (WELL_LINE, -WELL_LINE):
         d.via(M2, WELL_X, y)
     d.hwire(M2, WELL_X - 0.16, drop_x + 0.16, DROP_LINE, 0.32)
-    d.stack(M1, M3, LOAD_X, load_head + 0.8)
-    d.hwire(M3, DIVIDER_X + 4 * DIVIDER_PITCH, LOAD_X + 0.25, load_head + 0.8, 0.5)
+    d.vwire(M1, LOAD_X, load_head, load_head + 1.4, 0.25)
+    d.stack(M1, M3, LOAD_X, load_head + 1.4)
+    d.hwire(M3, DIVIDER_X + 4 * DIVIDER_PITCH, LOAD_X + 0.25, load_head + 1.4, 0.5)
 
     # vc filter capacitor, top plate on vcg
     x0, y0, width, length = VC_MIM
@@ -817,6 +946,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     d = Drawing("cobring_core")
     core(d)
+    supplies(d)
     periphery(d)
     d.write(pathlib.Path(options.out))
     return 0
