@@ -54,12 +54,10 @@ IMPLANT = 0.125
 LVT_MARGIN = 0.18
 STRAP = 0.26          # met1 strap over each source and drain
 MIM_MARGIN = 0.14
+VIA_FIELD_INSET = 400  # nm from the capm edge to the via3 field; a larger top plate loads the ring node
 SPLIT = 0.5           # share of a finger under each met1 strap of the ring devices and switches
-BAR_STRAPPED = 0.36   # poly bar deep enough for licons clear of the diffusion
-BAR_CONTACT_GAP = 0.24   # licon on the bar to p+ diffusion or tap
 DUMMY_GAP = 0.1       # dummy poly to the diffusion end
 DUMMY_INSET = 0.08    # dummy poly ends short of the bars
-FAR_BAR = True
 
 
 def snap(value):
@@ -164,10 +162,7 @@ class Mos:
     """
 
     def __init__(self, drawing, x0, y0, width, length, fingers, kind, *, source_to, drain_to, lvt=False,
-                 bar="top", pad="left", source_via=True, drain_via=True, cover=1.0, strap_bar=False,
-                 end_dummies=False):
-        """strap_bar draws a bar with a licon on every finger and li and met1 along it; with
-        FAR_BAR set the fingers get a second one at their far ends, joined in met1 at the pad."""
+                 bar="top", pad="left", source_via=True, drain_via=True, cover=1.0, end_dummies=False):
         self.x0, self.y0 = x0, y0
         pitch = length + SD
         self.x1 = x0 + fingers * length + (fingers + 1) * SD
@@ -181,20 +176,9 @@ class Mos:
             d.box(LVTN, x0 - LVT_MARGIN, y0 - LVT_MARGIN, self.x1 + LVT_MARGIN, self.y1 + LVT_MARGIN)
 
         # gates and bar
-        # A strapped bar is deep enough for a licon under every finger, with li and met1 along it,
-        # so no finger sits behind more than a short poly stub.
-        depth = BAR_STRAPPED if strap_bar else 0.2
-        sign = 1 if bar == "top" else -1
         bar_near = self.y1 + ENDCAP if bar == "top" else y0 - ENDCAP
-        bar_far = bar_near + sign * depth
-        # poly span of every finger: to the bar, or to both bars when strapped
-        both = strap_bar and FAR_BAR
-        if both:
-            span = (y0 - ENDCAP - depth, self.y1 + ENDCAP + depth)
-        elif bar == "top":
-            span = (y0 - ENDCAP, bar_far)
-        else:
-            span = (bar_far, self.y1 + ENDCAP)
+        bar_far = bar_near + 0.2 if bar == "top" else bar_near - 0.2
+        span = (y0 - ENDCAP, bar_far) if bar == "top" else (bar_far, self.y1 + ENDCAP)
         self.gates = []
         for k in range(fingers):
             gx = x0 + SD + k * pitch
@@ -208,43 +192,21 @@ class Mos:
                 d.box(POLY, gx, y0 + DUMMY_INSET, gx + length, self.y1 - DUMMY_INSET)
 
         # gate contact beyond the diffusion end
-        if strap_bar:
-            py = bar_near + sign * (BAR_CONTACT_GAP + 0.085 - ENDCAP)
-        else:
-            py = (bar_near + bar_far) / 2 + (0.065 if bar == "top" else -0.065)
+        py = (bar_near + bar_far) / 2 + (0.065 if bar == "top" else -0.065)
         clear = 0.5 if end_dummies else 0.335
         if pad == "left":
             px = x0 - clear
-            reach = (px - 0.165, ends[1] + (0.09 if strap_bar else 0))
+            d.box(POLY, px - 0.165, min(bar_near, bar_far), ends[1], max(bar_near, bar_far))
         else:
             px = self.x1 + clear
-            reach = (ends[0] - (0.09 if strap_bar else 0), px + 0.165)
-        bars = [(min(bar_near, bar_far), max(bar_near, bar_far))]
-        if both:
-            bars = [(span[0], y0 - ENDCAP), (self.y1 + ENDCAP, span[1])]
-        for b0, b1 in bars:
-            d.box(POLY, reach[0], b0, reach[1], b1)
-        if not strap_bar:
-            d.box(POLY, px - 0.165, py - 0.165, px + 0.165, py + 0.165)
+            d.box(POLY, ends[0], min(bar_near, bar_far), px + 0.165, max(bar_near, bar_far))
+        d.box(POLY, px - 0.165, py - 0.165, px + 0.165, py + 0.165)
         d.box(LICON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
         d.box(NPC, px - 0.185, py - 0.185, px + 0.185, py + 0.185)
         d.box(LI, px - 0.085, py - 0.165, px + 0.085, py + 0.165)
         d.box(MCON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
         d.box(M1, px - 0.16, py - 0.16, px + 0.16, py + 0.16)
         self.pad = (px, py)
-
-        if strap_bar:
-            far = py - sign * (self.y1 - y0 + 2 * (BAR_CONTACT_GAP + 0.085))
-            lo, hi = min(px, self.gates[0]), max(px, self.gates[-1] + length)
-            for y in ((py, far) if both else (py,)):
-                for cx in [px] + [gx + length / 2 for gx in self.gates]:
-                    d.box(LICON, cx - 0.085, y - 0.085, cx + 0.085, y + 0.085)
-                    d.box(MCON, cx - 0.085, y - 0.085, cx + 0.085, y + 0.085)
-                d.box(NPC, lo - 0.185, y - 0.185, hi + 0.185, y + 0.185)
-                d.box(LI, lo - 0.085, y - 0.165, hi + 0.085, y + 0.165)
-                d.box(M1, lo - 0.16, y - 0.145, hi + 0.16, y + 0.145)
-            if both:
-                d.box(M1, px - 0.145, min(py, far), px + 0.145, max(py, far))
 
         # source and drain straps
         self.sources, self.drains = [], []
@@ -319,8 +281,8 @@ def mim(drawing, x0, y0, width, length, plate_grow=(0, 0, 0, 0)):
     d.box(CAPM, x0, y0, x1, y1)
     left, bottom, right, top = plate_grow
     d.box(M3, x0 - MIM_MARGIN - left, y0 - MIM_MARGIN - bottom, x1 + MIM_MARGIN + right, y1 + MIM_MARGIN + top)
-    columns = (round(width * 1000) - 400) // 400
-    rows = (round(length * 1000) - 400) // 400
+    columns = (round(width * 1000) - 2 * VIA_FIELD_INSET + 200) // 400
+    rows = (round(length * 1000) - 2 * VIA_FIELD_INSET + 200) // 400
     cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
     sx, sy = columns * 0.4 - 0.2, rows * 0.4 - 0.2
     for i in range(columns):
@@ -436,7 +398,7 @@ def delay_half(d, cell, side):
 
     # row A, PMOS
     xpa = Mos(d, INVERTER_X, ROW_A, PMOS_WIDTH, 0.15, PMOS_FINGERS, "p", bar="bottom", pad="left",
-              source_to=VRAIL_STRIP, drain_to=OUT_BUS, cover=SPLIT, strap_bar=True, end_dummies=True)
+              source_to=VRAIL_STRIP, drain_to=OUT_BUS, cover=SPLIT, end_dummies=True)
     cross_pad = "left" if side == "a" else "right"
     xxa = Mos(d, CROSS_X, ROW_A, CROSS_WIDTH, 0.15, CROSS_FINGERS, "p", bar="bottom", pad=cross_pad,
               source_to=VRAIL_STRIP, drain_to=OUT_BUS, cover=SPLIT)
@@ -478,7 +440,7 @@ def delay_half(d, cell, side):
 
     # row B, NMOS
     xna = Mos(d, INVERTER_X, ROW_B, NMOS_WIDTH, 0.15, NMOS_FINGERS, "n", lvt=True, bar="bottom", pad="left",
-              source_to=VSS_STRIP, drain_to=DRAIN_BUS, cover=SPLIT, strap_bar=True, end_dummies=True)
+              source_to=VSS_STRIP, drain_to=DRAIN_BUS, cover=SPLIT, end_dummies=True)
     drains = xna.drains
     if first:
         hold_n = Mos(d, HOLD_X, ROW_B, HOLD_N_WIDTH, 0.15, 1, "n", bar="bottom", pad="right",
@@ -487,8 +449,11 @@ def delay_half(d, cell, side):
     d.hwire(M2, min(drains) - 0.16, max(drains) + 0.16, DRAIN_BUS, 0.32)
     for x in xna.drains:
         d.vwire(M2, x, OUT_BUS, DRAIN_BUS, 0.32)
-    d.hwire(M2, xna.sources[0] - 0.25, xna.sources[-1] + 0.25, VSS_STRIP, 0.5)
+    # Each NMOS source strap carries two fingers' current, more than one via1 cut is rated for.
+    d.hwire(M2, xna.sources[0] - 0.25, xna.drains[-1] + 0.25, VSS_STRIP - 0.15, 0.7)
     for x in xna.sources:
+        d.box(VIA1, x - 0.075, VSS_STRIP - 0.395, x + 0.075, VSS_STRIP - 0.245)
+    for x in xna.drains:
         d.box(VIA2, x - 0.1, VSS_STRAP[0] + 0.15, x + 0.1, VSS_STRAP[0] + 0.35)
 
     # input gates up to met4
