@@ -142,13 +142,15 @@ LOG_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) ab
 
 
 class Simulator:
-    def __init__(self, directory, header, netlist, buffer, vdd, ngspice, skip, periods, steps, log):
+    def __init__(self, directory, header, netlist, buffer, vdd, ngspice, skip, periods, steps, log,
+                 timeout=RUN_TIMEOUT_S):
         self.directory = directory
         self.header, self.netlist, self.buffer = header, netlist, buffer
         self.vdd = vdd
         self.ngspice = ngspice
         self.skip, self.periods, self.steps = skip, periods, steps
         self.log = log
+        self.timeout = timeout
         self.runs = 0
         self.last_mhz = TARGET_MHZ
         self.results = {}
@@ -174,7 +176,7 @@ class Simulator:
         try:
             with open(log, "w") as output:
                 completed = subprocess.run(shlex.split(self.ngspice) + ["-b", deck.name], cwd=self.directory,
-                                           stdout=output, stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT_S)
+                                           stdout=output, stderr=subprocess.STDOUT, timeout=self.timeout)
         except (OSError, subprocess.TimeoutExpired) as error:
             raise CoreError(f"run {number}: {error}") from None
         if completed.returncode != 0:
@@ -240,6 +242,8 @@ def main(argv=None):
     parser.add_argument("--skip-periods", type=int, default=20)
     parser.add_argument("--measure-periods", type=int, default=8)
     parser.add_argument("--steps-per-period", type=int, default=100)
+    parser.add_argument("--run-timeout", type=float, default=RUN_TIMEOUT_S,
+                        help="seconds one ngspice run may take (the resistance view needs far more)")
     parser.add_argument("--point", nargs=2, type=float, metavar=("CODE", "VC"),
                         help="measure one point and print its frequency")
     options = parser.parse_args(argv)
@@ -264,7 +268,7 @@ def main(argv=None):
             log_file.flush()
 
         simulator = Simulator(directory, header, netlist, buffer, vdd, options.ngspice, options.skip_periods,
-                              options.measure_periods, options.steps_per_period, log)
+                              options.measure_periods, options.steps_per_period, log, options.run_timeout)
         try:
             if options.point:
                 lines = [("point_mhz", f"{simulator(int(options.point[0]), options.point[1]):.1f}")]

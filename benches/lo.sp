@@ -26,7 +26,7 @@ let mid = 0.675
 
 * TUNING TARGETS
 let typical_code = 5
-let typical_vc = 0.23
+let typical_vc = 0.44
 let search_vc = 0.35
 let target = 2440
 let coarse_margin = 20   $ MHz, more than the coarse passes' error

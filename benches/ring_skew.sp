@@ -1,5 +1,5 @@
 ring skew: ring core on an ideal 1.35 V rail at the typical point, loaded by the buffers and mixer gates
-.param code=5 vc_set=0.23 rail=1.35
+.param code=5 vc_set=0.44 rail=1.35
 .param vcg_ic={0.6 * vc_set}   $ the divider's own tap, below where the ring's kick takes it
 
 * SUPPLIES

@@ -357,6 +357,7 @@ TUNE_MIM = (4.2, 7.0, 5.0, 5.0)
 HOLD_P_WIDTH, HOLD_P_FINGERS = 2.0, 2
 HOLD_N_WIDTH = 2.0
 VSS_TIES = (0.8, 2.2, 3.4, 10.5, 11.9, 13.3, 14.5)   # met1 to met3 on the outer tap, none under the MIM
+INNER_TIES = (5.0, 7.0)
 
 # BANK
 UNIT, UNIT_LENGTH = 2.0, 2.8
@@ -468,9 +469,13 @@ def delay_half(d, cell, side):
     d.vwire(M4, TA_DROP, TA_BUS, y0 + 0.6, 0.4)
     d.hwire(M4, 8.4, TA_DROP + 0.2, y0 + 0.45, 0.4)
 
-    # vss ties from the outer p-tap up to the strap
+    # vss ties from the outer p-tap up to the strap, and from the inner p-tap up to the tuning
+    # capacitor's bottom plate
     for x in VSS_TIES:
         d.stack(M1, M3, x, PTAP_B, columns=2)
+    for x in INNER_TIES:
+        d.stack(M1, M3, x, PTAP_WELL, columns=2)
+        d.box(M3, x - 0.4, PTAP_WELL, x + 0.4, TUNE_MIM[1])
 
     return xpa, xxa, xta, xna, (hold if first else None), (hold_n if first else None)
 

@@ -1,18 +1,25 @@
 # Core layout
 
-The ring core places its three delay cells along an axis at a pitch of 15.4 um, 46 um in all. Each cell has a half on either side of the axis, side a and side b, mirrored. The PMOS of both sides share one n-well, which the well-bias diode holds below vrail, and each side's NMOS row lies outside the well. The estimates below use the geometry in this table, with y measured from the axis on side a, and must be redone where the drawing departs from it.
+The ring core (`layout/cobring_core.py`) places its three delay cells along an axis at a pitch of 15.4 um, 46.2 um in all, with the periphery (band-level inverters, start-up inverter, well-bias diode and load, vc divider and filter) on the right. Each cell has a half on either side of the axis, side a and side b, mirrored about it. The PMOS of both sides share one n-well, which the well-bias diode holds below vrail, and each side's NMOS row lies outside the well. The bank of each node sits beyond its NMOS row.
 
-| item | geometry used |
+## Supply and ties
+
+Every PMOS source strap leaves its finger through one via1 onto a met2 strip over the row, and one via2 per strap lands that strip on a met3 vrail strap 1.25 um wide over each PMOS row. The NMOS sources do the same through two via1 cuts each, a met2 strip and via2 cuts onto a met3 vss strap 2.15 um wide over each NMOS row, which also joins the tuning capacitors' bottom plates and the outer p-tap. The drains leave the other half of each finger through via1 onto met2 output buses that stay over the diffusion, and three met2 links a half join the PMOS and NMOS buses. No supply or output metal crosses a tie strip in met1, so the ties carry met1 along their whole length.
+
+Each strap runs from a met4 column at the left end of the core to one at the right end, 1.6 um wide, with via3 arrays at both ends (3 x 2 cuts on vrail, 3 x 4 on vss). The right columns take the supply from the periphery, and a met5 strap 3.2 um wide along the axis (vrail) or over each NMOS row (vss) joins each right column to its left one through two via4 cuts at each end, so every strap is fed from both ends. The core's vrail and vss pins are the right columns.
+
+The ties of side a, in y from the axis:
+
+| item | drawn |
 |---|---|
-| n-well | y = -5.3 to 5.3 um over the whole 46 um |
-| PMOS diffusion | y = 0.9 to 4.5 um. Inverter 10 fingers of 3.6/0.15 um, cross-coupled pair 2 x 1.0 um, lvt tuning switch 4 x 4.0/0.35 um, start-up hold in one cell |
-| n+ well tap | strip 0.34 um tall at y = 4.94 um with li and met1, broken for 3.6 um over each tuning switch (11.8 um of strip a half), and one vertical tap a half at x = 8.2 um from y = 1.2 to 4.2 um |
-| p+ substrate taps on vss | strips 0.34 um tall at y = 5.67 um and 10.4 um with li and met1, over the whole 46 um |
-| NMOS diffusion | y = 6.4 to 9.6 um. nfet_01v8_lvt 5 fingers of 3.2/0.15 um, sources on vss |
-| source and drain stripes | 0.29 um long, each under a met1 strap 0.26 um wide |
-| p+ on vrail | 6 inverter and 2 pair source stripes a half, 6.84 um2, so 41.0 um2 in all (the start-up hold left out) |
-| n+ on vss | 3 inverter source stripes a half, 2.78 um2, so 16.7 um2 in all |
-| ring current | 4.6 mA average from vrail, about 0.77 mA in each of the six halves |
+| n-well | y = -5.7 to 5.7 um over the whole 46.2 um |
+| PMOS diffusion | y = 0.9 to 4.5 um: inverter 10 fingers of 3.6/0.15 um, cross-coupled pair 2 x 1.0 um, lvt tuning switch 4 x 4.0/0.35 um (to 4.9 um), start-up hold 2 x 2.0 um in cell x1 |
+| n+ well tap | strip 0.34 um tall at y = 5.32 um with li and met1, broken over each tuning switch for 3.65 um, and one vertical tap a half at x = 8.9 um from y = 1.2 to 4.2 um; each piece reaches the met3 well line through a tap's stack |
+| p+ tap between well and NMOS | strip 0.34 um tall at y = 6.10 um, 0.23 um outside the well edge, with li and met1 over the whole 46.2 um, joined to the outer p+ tap by met1 at both ends and to the vss tuning-capacitor plate (met3) at two places a cell half |
+| NMOS diffusion | y = 6.95 to 10.15 um: nfet_01v8_lvt 5 fingers of 3.2/0.15 um |
+| outer p+ tap | strip at y = 11.0 um with li and met1, tied to the vss met3 strap by a stack at seven places a cell half |
+
+Each inverter row has a floating poly dummy 0.1 um beyond each end of its diffusion. The cross-coupled gates cross the axis in met4 at mirrored positions about the pair's centre, 0.425 um from the nearest structure on either side, and both crossings run from the pair's gate contact to the other side's output bus over the same length. The four start-up hold gates of cell x1 leave through the same stack and a met3 line to the right (vrail and run for the two PMOS, runb and vss for the two NMOS). a3 and b3 run on their met3 tracks to the block's right edge at x = 89 um, where the buffers take them. That wire adds 4.8 fF to each of a3 and b3 (C-only extraction), so node 3 carries more wiring than nodes 1 and 2.
 
 ## Latch-up
 
@@ -20,7 +27,7 @@ The delay cells' p+ sources, the n-well and the p-substrate form a vertical PNP,
 
 The PNP is the kit's sky130_fd_pr__pnp_05v5_W3p40L3p40 (emitter 3.4 x 3.4 um) scaled to 41.0 um2, m = 3.55. The kit's combined model multiplies its bf by the transistor corner's n-well sheet factor to the power 0.95 (sw_nw_rs_mult, 1.3 at ss and 0.8 at ff), so the PNP is strongest at ss. The NPN's emitter is the kit's n+ to p-well junction (sky130_fd_pr__diode_pw2nd_05v5) over the NMOS sources, a model with no process corner, and its gain is taken anywhere from 1 to 50. The sheet resistances are the kit's model parameters at each corner's resistor setting and temperature: sw_rnw of the n-well resistor (1700, 2160 and 1240 Ohm/sq nominal, high and low at 30 C, with tc1 = 1.483e-3 and tc2 = 7.824e-6) and sw_pw_rs of the isolated p-well resistor sky130_fd_pr__res_iso_pw (3816, 4850 and 2800 Ohm/sq, with 3.531e-3 and 7.238e-6). The SkyWater SKY130 Process Design Rules give 1700 and 3050 Ohm/sq nominal (Parasitic Layout Extraction, Resistance Values). The kit gives no sheet resistance for the p-substrate, so the p-well's stands in for it. That leaves out the bulk below the p-well and overstates the substrate resistance.
 
-The resistances follow from the tap distances:
+The estimate was made for a plan of the ties that the drawing then moved outward to make room for the p+ strip. The plan put the well edge at 5.3 um, the n+ strip at 4.94 um, the p+ strips at 5.67 and 10.4 um and the NMOS at 6.4 to 9.6 um, and the source areas below are those of the plan and of the drawing alike (41.0 um2 of p+ on vrail, 16.7 um2 of n+ on vss). On the drawing the NMOS middle lies 2.45 um from each p+ strip and the inner PMOS edge 4.25 um from the n+ strip, which raises R_sub by about 11% and R_well by about 10% over the figures below. We did not rerun the deck for the drawn distances. The resistances follow from the planned tap distances:
 
 - Well. The inner edge of the PMOS (y = 0.9 um) is 3.87 um from the n+ strip, so R_well = R_nw x 3.87/11.8 a half. Only the PNP's own base current crosses it, and that current lowers the bias under the PMOS. The NPN collects at the well edge, 0.19 um outside the strip (about 38 Ohm a half at ss_hot), so its current reaches a tap without passing under the PMOS. Over each tuning switch, where the strip is broken, the edge is up to 1.8 um from a strip end, and that stretch is not in the estimate. The well side of the loop is therefore shunted by the diode alone.
 - Substrate. The middle of the NMOS (y = 8.0 um) is 2.16 um from the inner p+ strip and 2.23 um from the outer one, 1.10 um in parallel, so R_sub = R_pw x 1.10/15.4 a half, or R_pw x 1.10/92 for all six halves. This lets all of the PNP's collector current reach the NMOS, whereas the inner strip lies between the well and the NMOS and takes most of it first. It overstates the NPN's base drive.
@@ -56,7 +63,7 @@ The lumped deck closes the loop with these parts: the well-bias cell with the dr
 
 A trigger confined to one half turns that half's NPN on at 1.6, 2.8 and 3.1 mA (ss_hot, ff_hot and ss_cold, gain 50), and none of those cases stayed on. tt behaves much as ff_hot does (the loop turns on at 17.2 to 17.6 mA), and ff_cold needs about 33 mA.
 
-With the planned ties, ff_hot and ss_cold keep a margin of nearly two in R_sub even with the drains counted. ss_hot does not. The loop falls back only once the injection is under about 3 mA, and a latched state appears, for NPN gains of 10 and more, if the substrate resistance is 40% above our estimate or if the high nodes' drains inject as the sources do. Our R_sub is pessimistic for the reason given above, so at ss_hot the margin rests on the inner p+ strip, which must stay unbroken and tied to vss at several places in every cell.
+With the planned ties, ff_hot and ss_cold keep a margin of nearly two in R_sub even with the drains counted, or about 1.7 on the drawn distances. ss_hot does not. The loop falls back only once the injection is under about 3 mA, and a latched state appears, for NPN gains of 10 and more, if the substrate resistance is 40% above our estimate or if the high nodes' drains inject as the sources do. On the drawn distances that state appears at about 1.26 times our R_sub. Our R_sub is pessimistic for the reason given above, so at ss_hot the margin rests on the inner p+ strip, which is drawn unbroken over the whole core with met1 along it, tied to vss at both ends and twice in every cell half through the tuning capacitor's bottom plate.
 
 The forward bias at rest is a weak lever. With a fixed offset that lowers the bias at the taps but keeps the diode's resistance, the latched state at 1.4 times R_sub (ss_hot) goes away with about 0.15 V less bias, which leaves about 0.32 V at rest, close to ff_hot's 0.33 V. The state with 75 um2 of emitter needs 0.33 V less, and the one at twice R_sub stays even with no bias at rest. The latched states draw 12 to 19 mA from the ideal rail with the well pulled to 0.89 to 0.91 V of forward bias, so it is the diode's Vsg at milliamperes that holds them. Lower substrate resistance or a well source that stays stiff at milliamperes would remove them. These states lie more than 20 times above the PNP model's current range, and the deck leaves out the regulator's current limit.
 
