@@ -72,7 +72,7 @@ signoff: setup layout
 # CROSSINGS
 # Each block's shortest bench and the whole LO at the corners that CI does not run.
 crossings: setup layout
-	signoff sim crossings/crossings.toml core ldo buffer lo startup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+	signoff sim crossings/crossings.toml core ldo buffer lo startup channel --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # MISMATCH BEYOND TT
 mismatch: setup layout
