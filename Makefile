@@ -6,7 +6,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,tt_lv,tt_hv,ss_cold_rc_low,ss_hot_rc_low,ff_ho
 JOBS ?= 8
 comma := ,
 
-.PHONY: setup layout lo model model-sets model-records band flow check signoff crossings mismatch plots
+.PHONY: setup layout lo model model-sets model-records band flow check signoff crossings mismatch startup-mismatch plots
 
 setup: build/setup.done
 
@@ -77,6 +77,12 @@ crossings: setup layout
 # MISMATCH BEYOND TT
 mismatch: setup layout
 	signoff sim $(CONFIG) lo --corner tt,ss_hot,ff_cold --samples 30 -j $(JOBS) --out build/mismatch
+
+# START-UP OVER MISMATCH
+# The cold and in-phase starts of the startup bench over 30 samples at tt; the in-phase start is
+# the evidence that the cross-coupled pairs, not the hold, set antiphase.
+startup-mismatch: setup layout
+	signoff sim $(CONFIG) startup --corner tt --samples 30 -j $(JOBS) --out build/startup_mismatch
 
 # PLOTS
 # The mismatch plot reads the samples of the last sign-off run, and the model plot the fits of

@@ -47,7 +47,9 @@ xrd2 vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=62.4
 xcd vcg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 0.5 pF takes the ring's kick through the switch gates
 
 * START-UP HOLD
-* a1 low and b1 high while run is low, so the two sides leave the hold in antiphase.
+* The hold pulls a1 low and b1 high while run is low. It is far weaker than x1's 36 um PMOS, so it
+* only tips the two sides apart and cannot stop the ring. Antiphase rests on the cross-coupled
+* pairs, which the startup bench checks from an in-phase start.
 xhi runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhp runb run vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
 xha a1 runb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; only breaks the symmetry, so its junction load stays small

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first cut, a second review of the plan raised five more cases, a review of the first cut raised the findings of the next two tables, and two reviews of the forward well bias raised those of the fifth. The last table holds cases found while the model, the band search and the loop's cross-check were built. Each row keeps the failing case, the fix, and the run or test that now covers it. Figures in the first two tables are from schematic simulations of the first cut in ngspice through ``signoff sim`` or ``signoff run``. Figures in the last three tables name their view: the drawn ring core is extracted (C only) and simulated with the schematic regulator and buffers. Runs are named as ``BENCH@CORNER``.
+The plan was reviewed before the first cut, a second review of the plan raised five more cases, a review of the first cut raised the findings of the next two tables, and two reviews of the forward well bias raised those of the fifth. The sixth holds the cases of the drawn core's wiring. The last table holds cases found while the model, the band search and the loop's cross-check were built. Each row keeps the failing case, the fix, and the run or test that now covers it. Figures in the first two tables are from schematic simulations of the first cut in ngspice through ``signoff sim`` or ``signoff run``. Figures in the last three tables name their view: the drawn ring core is extracted (C only) and simulated with the schematic regulator and buffers. Runs are named as ``BENCH@CORNER``.
 
 Findings of the first review
 ----------------------------
@@ -244,6 +244,51 @@ Forward-biasing the delay cells' n-well changed the architecture, so the change 
      - minor
      - None needed
      - ``lo@tt``: 5.80 mA at code 5 against 5.03 mA before the change and 7 mA allowed
+
+Cases for the drawn core's wiring
+---------------------------------
+
+A reading of the layout script and one resistance extraction of the drawn core raised these cases, which the C-only extraction cannot show. The path resistances are solved over the whole resistor network of the resistance view by ``layout/rc_paths.py`` (``tests/test_rc_paths.py`` holds it to hand-worked networks), with the ring's mean 4.6 mA shared among the inverter sources. "Before" is the drawing of b687bf8 and "after" the drawing of this table's commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run or test, and state
+   * - R13
+     - The ring's supply ran through one via stack with one cut a level and a 0.29 um met1 line on the axis, fed at one end: up to 123 mV lost on vrail and 51 mV on vss before the ring, and the feed cuts many times over the kit's current rating
+     - serious
+     - met3 straps over each PMOS and NMOS row, one via1 and via2 per source strap (two via1 on the NMOS), met4 columns at both ends with via3 arrays, and met5 joining each right column to its left one, so each strap is fed from both ends
+     - ``rc_paths`` on the resistance view: the mean drop at the PMOS sources is 15.5 mV in the cell next to the feed and 16.0 mV in the far cell (92.4 to 123.0 mV before), and 13.4 to 13.6 mV at the NMOS sources (39.6 to 50.2 before). The vrail network from the pin to all PMOS sources shorted is 3.4 Ohm (22.2 before); what is left lies in each finger's own contacts and li, common to every cell. The layout note gives each segment's current against the kit's limits
+   * - R14
+     - Gate bars contacted at one end: drivers to next-stage gate fingers 906 to 1926 Ohm (median 1289)
+     - serious
+     - Tried: a licon on every finger with li and met1 along the bar, at both ends of the fingers. Not kept, see the state
+     - Open. With both ends strapped the resistance view gives 337 to 385 Ohm (median 371), but each ring node gains 7.1 fF and the C-only view runs at 2228.4 MHz at tt against 2338.4 MHz without the straps (``core_typical`` at code 5 and vc 0.23 V), which the coverage margin at ss_cold (35.5 MHz) cannot carry; one end strapped costs 2.3 fF (2297.7 MHz). The drawn core keeps single-ended bars (943 to 1966 Ohm, median 1329). Most of that is the extraction's own: Magic ties each finger's gate terminal to the bar through about the whole finger's poly (956 Ohm for a 3.6 um PMOS finger), where a distributed gate contacted at one end acts as one third of the finger, about 383 Ohm. Strapping the gates needs a ring re-sized for the added wiring
+   * - R15
+     - No p-tap lay between the forward-biased well and the NMOS rows
+     - serious
+     - A p+ strip with li and met1 between the well and each NMOS row over the whole core, tied to the outer strip at both ends and to the tuning capacitors' vss plates twice a cell half; the n+ well strip carries met1 along its whole length
+     - DRC and LVS of ``signoff/core.toml``. The latch-up estimate of the layout note (an estimate, see Q4)
+   * - R16
+     - The two sides were drawn with different axis crossings, hold wiring and dummies, and a3 and b3 ended mid-track
+     - minor
+     - Cross-coupled crossings at mirrored positions about the pair with equal lengths, the four hold gates wired alike, floating end dummies on every inverter row, a3 and b3 drawn to the block's right edge on mirrored tracks. A dummy ring around each bank array was not drawn
+     - LVS of ``signoff/core.toml``; the a and b node of each stage carry wiring within 0.2 fF of each other (40.55 and 40.46 fF on a1 and b1, 44.27 and 44.08 fF on a3 and b3, C-only extraction); skew row of ``signoff/cobring.toml``. The exit wire adds 4.8 fF to a3 and b3. The bank arrays keep their four corner dummies
+   * - R18
+     - A resistance extraction ran the ring 41 to 47% slow
+     - serious until explained
+     - R13 and R14
+     - TBD
+   * - Q4
+     - The latch-up loop cannot be simulated with these tools
+     - serious
+     - A hand estimate from the kit's sheet resistances and tap distances, the kit's pnp_05v5 and an NPN gain of 1 to 50, checked with a lumped deck
+     - The layout note: no corner stays latched once the trigger is removed; the loop turns on at 9.2 to 9.5 mA of substrate current at ss_hot, 16.7 to 17.0 mA at ff_hot and 18.6 to 19.1 mA at ss_cold. At ss_hot a latched state appears for an NPN gain of 10 or more if the substrate resistance is about 1.26 times our estimate on the drawn distances, which the estimate's own pessimism covers only in part. The forward bias is left as it is. An estimate, not a test
 
 Cases found while building the model and the logic
 --------------------------------------------------

@@ -23,6 +23,12 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 - **Sources and well tap on one strip.** The first drawing of the well bias moved the axis tie to the new net, but the PMOS sources strap onto that same met1, so LVS found fourteen PMOS sources and a gate on the well's net instead of vrail. The axis strip is now met1 on vrail only. Each delay half has an n-tap between the cross-coupled pair and the tuning switch, and a review then showed that one small tap a half left up to 1.85 kOhm of well between the farthest PMOS and its tap, more than the bias source itself, which brought back the latch-up case of the next note. An li-only n-tap strip now runs along the outer edge of each PMOS row, broken only around the tuning switches and joined to the taps, and both sides' met3 well lines run to the bias.
 - **Well held through a divider.** The first well bias set the well from 5/6 of a pfet_01v8 diode's Vsg through a 30 kOhm over 6 kOhm divider, so the well saw 7 to 15 kOhm. The ring's first edges after `.ic` kicked the well 57 mV low for about 10 ns (a core bench deck at tt run for 80 ns), and 12 of the 31 `lo` runs at tt did not settle within 80 periods (the nominal run still moved 2.2 MHz and the rail 0.4 mV between windows). `channel` could not settle after its supply steps (3.3 MHz at tt and 6.6 MHz at ss_cold between windows). A review of that version also found the latch-up margin cut about a hundredfold, because current pulled out of the well met the divider instead of a tap. The well now hangs directly from a 40/0.35 um diode-connected pfet_01v8_lvt with 8 kOhm to vss, which runs at about 0.1 mA and sources any current pulled out of the well. `lo` at tt settles in 32 periods, and `channel` measures pushing at tt (15.5 MHz/V) and ss_cold (18.5 MHz/V).
 - **DRC on the well ties.** The first met3 well line at 2.0 um from the axis put its via pad 0.2 um from the vc divider's vss line (met3.2), and the first well strip merged into the per-half taps with licons overlapping where they met (licon.1 to licon.3). The line moved to 1.9 um, and the taps now join the strip through tap and li only, with no licon in the joint.
+- **Supply and gates hidden from the C-only view.** A resistance extraction of the core ran the ring 41 to 47% slow (core bench on a copy of the core configuration with `parasitics = "rc"`). The whole ring took its vrail through one 0.29 um met1 line fed at one end through one cut a level, and each gate hung from a poly bar contacted at one end. The supply now runs in met3 straps over the rows, fed from both ends (see the layout note), and the mean drop at the PMOS sources fell from 92 to 123 mV to about 16 mV (`layout/rc_paths.py` on the resistance view).
+- **Supply rework slowed the C-only view.** The new straps, the output buses over the diffusion and the tie strips added about 4.2 fF to each ring node, and a3 and b3 about 8.9 fF with their wires to the block edge (C-only extraction). The ring ran 3.3% slower at tt and ss_cold (`core_typical`, extracted), and the coverage margin at ss_cold fell from 66.0 to 35.5 MHz with code 0 (core bench). Kept, since every corner still covers the channel.
+- **Strapped gate bars cost too much capacitance.** A licon on every finger with li and met1 along the bar, at both ends of the fingers, cut the drivers-to-gates resistance from a median of 1329 to 371 Ohm on the resistance view, but added 7.1 fF to each ring node, and the C-only view ran at 2228.4 MHz at tt (`core_typical` at code 5 and vc 0.23 V, extracted) against 2338.4 MHz without the straps and 2417.5 MHz on the previous drawing. One end alone added 2.3 fF (2297.7 MHz), which the ss_cold margin of 35.5 MHz cannot carry either. The far bars couple to the well and p+ ties and to the next node's output bus. Not kept. The ring must be re-sized for the added wiring before its gates can be strapped.
+- **a3 and b3 on met5.** Taking a3 and b3 to the block edge on 1.6 um of met5 instead of met3 put 2.55 fF more on them (C-only extraction), because the wide met5 runs over the periphery's met4 columns. They stay on met3.
+- **Well line shorted to vss.** Moving the met3 well line to 3.2 um from the axis put its via pad onto the vc divider's vss link at 2.7 um, and LVS found the whole well net on vss. The divider and well-load links now sit at 2.1 um.
+- **Resistance-view runs time out.** One ring transient on the resistance view took more than the core bench's 900 s limit with the machine loaded, where the C-only one takes about a minute. The bench takes the limit as an option, and the resistance-view configuration (`layout/core_rc.toml`) sets two hours.
 
 ## Regulator
 
