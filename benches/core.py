@@ -143,7 +143,7 @@ LOG_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) ab
 
 class Simulator:
     def __init__(self, directory, header, netlist, buffer, vdd, ngspice, skip, periods, steps, log,
-                 timeout=RUN_TIMEOUT_S):
+                 timeout=RUN_TIMEOUT_S, start_mhz=TARGET_MHZ):
         self.directory = directory
         self.header, self.netlist, self.buffer = header, netlist, buffer
         self.vdd = vdd
@@ -152,7 +152,7 @@ class Simulator:
         self.log = log
         self.timeout = timeout
         self.runs = 0
-        self.last_mhz = TARGET_MHZ
+        self.last_mhz = start_mhz
         self.results = {}
         (directory / ".spiceinit").write_text(SPICEINIT)
 
@@ -244,6 +244,8 @@ def main(argv=None):
     parser.add_argument("--steps-per-period", type=int, default=100)
     parser.add_argument("--run-timeout", type=float, default=RUN_TIMEOUT_S,
                         help="seconds one ngspice run may take (the resistance view needs far more)")
+    parser.add_argument("--start-mhz", type=float, default=TARGET_MHZ,
+                        help="frequency that sizes the first run; a low guess makes it longer, never short")
     parser.add_argument("--point", nargs=2, type=float, metavar=("CODE", "VC"),
                         help="measure one point and print its frequency")
     options = parser.parse_args(argv)
@@ -268,7 +270,8 @@ def main(argv=None):
             log_file.flush()
 
         simulator = Simulator(directory, header, netlist, buffer, vdd, options.ngspice, options.skip_periods,
-                              options.measure_periods, options.steps_per_period, log, options.run_timeout)
+                              options.measure_periods, options.steps_per_period, log, options.run_timeout,
+                              options.start_mhz)
         try:
             if options.point:
                 lines = [("point_mhz", f"{simulator(int(options.point[0]), options.point[1]):.1f}")]

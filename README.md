@@ -70,6 +70,7 @@ The band code must come from a search at the chip's own corner, which `rtl/band_
 |---|---|
 | `cells/` | one subcircuit a block: `cobring_delay`, `cobring_bank`, `cobring_well`, `cobring_core` (which includes the first three), `cobring_ldo`, `cobring_buffer` and the top `cobring_lo` |
 | `layout/cobring_core.py` | the ring core's layout, drawn with klayout.db into `build/gds/cobring_core.gds` (`make layout`; the GDS is not committed) |
+| `layout/core_rc.toml`, `layout/rc_paths.py` | the core's resistance view outside CI (the core bench on an extraction with wire resistance) and the script that solves its supply and gate paths |
 | `benches/` | ngspice decks `lo`, `loop`, `startup`, `noise`, `bandplan`, `buffer`, `ldo`, the design decks `ring_skew`, `startup_wave` and `noise_transient`, and the shared fixture of the whole LO; the command benches `channel.py`, `core.py` (core-alone coverage), `model.py` (fit of the model and its check against the whole LO), `band.py` (band-search bench and reset test, with `band_tb.sv`, `band_reset_tb.sv`) and `flow.py` (the band search through ORFS); the band search and coverage arithmetic that the Python benches share, `tuning.py`; the loop post script `loop_pm.py`; the model probe `model_probe.sv`; the transient-noise driver `noise_transient.py` |
 | `model/cobring_vco.sv` | the timed real-number model of the LO |
 | `rtl/band_search.sv` | the band search, synthesisable SystemVerilog |
@@ -77,7 +78,7 @@ The band code must come from a search at the chip's own corner, which `rtl/band_
 | `signoff/` | `cobring.toml` (kind models, the whole LO), `core.toml` (kind analog, the drawn core: DRC, LVS, extraction and its coverage row), the locked limits they include, and `pending` |
 | `crossings/` | `crossings.toml`, the same cells and benches at the crossing corners, outside CI |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` (among them the five corners' model parameter sets, which `make model-sets` writes), and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet, the error budget, band plan, phase noise, crossings, mismatch, design review, failure notes, the results-table script, and the plots with the scripts that draw them |
+| `doc/` | the datasheet, the error budget, band plan, layout note (supply, ties, latch-up estimate, current densities), phase noise, crossings, mismatch, design review, failure notes, the results-table script, and the plots with the scripts that draw them |
 
 ## Set-up and commands
 
@@ -88,7 +89,7 @@ make lo        # whole LO at tt on the extracted core: frequency, supply current
 make check     # tests of the measurement code
 ```
 
-`make signoff` runs `signoff run` on both configurations in `signoff/`, and `.ci/run` does what CI does: the tests, the layout, both sign-off runs and a print of `signoff/pending`. `make model CODE=5 VC=0.35 CORNER=tt` prints the model's frequency, duty and skew at a code and control voltage of your choice, `make model-records` writes every code over the control range at every corner from the model, and `make model-sets` refits the five corners and rewrites their parameter sets in `tests/cases/`. `make band` and `make flow` run the band-search bench and the flow alone. Outside CI, `make crossings` and `make mismatch` run the crossing corners and 30 mismatch samples at tt, ss_hot and ff_cold, `make noise-transient` the transient-noise cross-check, and `make plots` redraws the plots.
+`make signoff` runs `signoff run` on both configurations in `signoff/`, and `.ci/run` does what CI does: the tests, the layout, both sign-off runs and a print of `signoff/pending`. `make model CODE=5 VC=0.35 CORNER=tt` prints the model's frequency, duty and skew at a code and control voltage of your choice, `make model-records` writes every code over the control range at every corner from the model, and `make model-sets` refits the five corners and rewrites their parameter sets in `tests/cases/`. `make band` and `make flow` run the band-search bench and the flow alone. Outside CI, `make crossings` and `make mismatch` run the crossing corners and 30 mismatch samples at tt, ss_hot and ff_cold, `make startup-mismatch` the startup bench over 30 samples at tt, `make noise-transient` the transient-noise cross-check, and `make plots` redraws the plots. `signoff sim layout/core_rc.toml core_typical --corner tt` runs the core on its resistance view (about an hour a run), and `python3 layout/rc_paths.py build/extracted/cobring_core.spice` solves that extraction's supply and gate paths after `signoff extract layout/core_rc.toml cobring_core`.
 
 ## CI time
 
