@@ -15,17 +15,17 @@ The ring runs on a regulated 1.35 V rail, so its frequency spread over the corne
 
 ## Coverage on the drawn core
 
-The `core` bench searches the band bits with vc at 0.35 V, keeps the nearer of the final code and the next higher one as the channel bench does, and takes the best-covering code of the searched code and its neighbours. The core runs alone on an ideal 1.35 V rail, with the buffer's input stage on a3 and b3. The figures are from `signoff sim signoff/core.toml core --corner C` at each corner (commit b4715da, extracted).
+The `core` bench searches the band bits with vc at 0.35 V, keeps the nearer of the final code and the next higher one as the channel bench does, and takes the best-covering code of the searched code and its neighbours. The core runs alone on an ideal 1.35 V rail, with the buffer's input stage on a3 and b3. The figures are from the whole run of `.ci/run` on a clean clone of commit bce6ed6 (`signoff run signoff/core.toml`, extracted, C only), on the drawing with the supply straps of the layout note.
 
 | corner | best code | f at vc 0.1 V (MHz) | f at vc 1.2 V (MHz) | margin (MHz) | binding end |
 |---|---|---|---|---|---|
-| tt | 5 | 2344.7 | 2660.1 | 55.3 | vc 0.1 V |
-| ss_hot | 3 | 2292.8 | 2569.1 | 89.1 | vc 1.2 V |
-| ss_cold | 1 | 2304.3 | 2546.0 | 66.0 | vc 1.2 V |
-| ff_hot | 14 | 2285.4 | 2565.1 | 85.1 | vc 1.2 V |
-| ff_cold | 10 | 2262.7 | 2528.2 | 48.2 | vc 1.2 V |
+| tt | 5 | 2272.4 | 2571.0 | 91.0 | vc 1.2 V |
+| ss_hot | 1 | 2353.3 | 2594.5 | 46.7 | vc 0.1 V |
+| ss_cold | 0 | 2287.6 | 2514.1 | 34.1 | vc 1.2 V |
+| ff_hot | 13 | 2311.5 | 2584.8 | 88.5 | vc 0.1 V |
+| ff_cold | 9 | 2309.6 | 2574.4 | 90.4 | vc 0.1 V |
 
-The margin is the smaller of f(1.2 V) - 2480 MHz and 2400 MHz - f(0.1 V). Coverage holds at every corner, and neither end code is needed: ss_cold takes code 1 (code 0 reaches 2598.9 MHz at vc 1.2 V) and ff_hot takes code 14 (code 15 comes down to 2233.1 MHz at vc 0.1 V).
+The margin is the smaller of f(1.2 V) - 2480 MHz and 2400 MHz - f(0.1 V). Coverage holds at every corner. ss_cold now needs code 0, whose top end is the binding point of the whole band plan, and ff_hot takes code 13. On the drawing before the supply rework (commit b4715da) the margins were 48.2 (ff_cold) to 89.1 MHz (ss_hot), with 66.0 MHz at ss_cold on code 1; the rework's wiring cost the ring about 3.3% (see the failure notes).
 
 ## Wiring of the ring nodes
 
@@ -40,8 +40,26 @@ The first drawing put about 38 fF of wiring on every ring node, against the 4 to
 | ring wires 0.3 um wide | 31.7 / 30.9 / 31.0 | 18.2 | 2038.3 |
 | NMOS 16 um, cross-coupled pair 2 um | 32.2 / 31.3 / 31.5 | 18.2 | 2079.6 |
 | bank units 2 x 2.8 um, well bias and its ties | 36.2 / 35.2 / 35.3 | | 2598.9 |
+| supply straps, output buses over the diffusion, tie strips, a3 and b3 to the edge | 40.6 / 38.5 / 44.3 | | 2514.1 |
 
 The b nodes lie within 0.2 fF of the a nodes. Cutting a1's wiring apart and extracting the pieces gave, at the first drawing, 18.4 fF in the delay cell's output, 13.8 fF in the bank plates and spine (8.5 fF of it to its own plates, which costs little at code 0), 4.1 fF at the next stage's input and 3.1 fF in the ring wire. With every wiring capacitor removed from the final extraction, code 0 at ss_cold would run at 2839 MHz. Of what the wiring costs there, 38% is ring node to vrail and vss, 33% bank plates to fixed nets (in series with the units while a bit is clear), 14% ring node to ring node, and 15% the rest. Some of it is a floor of the layout: a 2 x 2 um unit's bottom plate has 0.47 fF to the substrate, and a 20 um trunk has about 1.6 fF whatever its width.
+
+## Resistance view
+
+The C-only extraction carries no wire resistance, so a resistance extraction (`layout/core_rc.toml`, `parasitics = "rc"`) is run outside CI. On the drawing before the supply rework it ran the ring 41 to 47% slow: code 8 at vc 0.35 V gave 965.6 MHz against 1648.6 MHz at ss_cold and about 1372 against 2592.3 MHz at ff_cold, and the typical point of that time (code 5, vc 0.23 V) about 1320 against 2417.5 MHz at tt (core bench on the resistance view). `layout/rc_paths.py` solves the extraction's resistor networks for the paths that set this.
+
+| path (resistance view, 4.6 mA shared among the inverter sources) | before the rework | this drawing |
+|---|---|---|
+| vrail pin to the 60 PMOS finger sources (Ohm, min / median / max) | 101.3 / 109.0 / 244.5 | 89.6 / 89.8 / 218.6 |
+| vrail pin to all PMOS sources shorted (Ohm) | 22.2 | 3.4 |
+| mean drop at the PMOS sources, nearest and farthest cell (mV) | 92.4 / 123.0 | 15.5 / 16.0 |
+| vss pin to the 30 NMOS finger sources (Ohm, median) | 56.2 | 41.9 |
+| mean drop at the NMOS sources, nearest and farthest cell (mV) | 39.6 / 50.2 | 12.8 / 12.9 |
+| drivers to next-stage gate fingers (Ohm, min / median / max) | 906 / 1289 / 1926 | 944 / 1329 / 1966 |
+
+The supply is now shared: the far cell sees 0.5 mV more drop than the near one, and what remains in every cell lies in each finger's own contacts and li. The gate paths are unchanged, because the bars are still contacted at one end (see the design review, R14). Part of that figure is the extraction's own. Magic ties each finger's gate terminal to its bar through about the whole finger's poly: 970 Ohm at the median over the 60 PMOS fingers (0.15 x 3.6 um, 24 squares at about 48 Ohm/sq, 1157 Ohm) and 839 Ohm over the 30 NMOS fingers (0.15 x 3.2 um, 1028 Ohm). A distributed gate contacted at one end acts as one third of its finger, 386 and 343 Ohm. With about 5 fF of gate a finger, the lumping adds roughly 3 ps to each stage's gate delay, about 4% of a 68 ps stage, so by this hand estimate it explains only a small part of the slowdown, and the rest is the drawing's own.
+
+RC_RUNS_TBD
 
 ## Attempts at ss_cold
 

@@ -71,32 +71,32 @@ The runs were design runs of ngspice on the kit's combined models, at each corne
 
 ## Supply currents and electromigration
 
-The ring draws 4.6 mA on average from vrail and returns it to vss, about 0.77 mA in each delay half. Each segment's average current follows from that split and the feed points, divided by the segment's width or cut count. An inner source stripe serves two fingers, so its strap carries 2/10 of a half's current in the PMOS and 2/5 in the NMOS. The met3 straps are fed from both ends, which we take to share equally, and the table also gives the case of one end alone in parentheses. vrail is taken to arrive on the right met4 column, and the left column reaches it through the met5 strap. We assume that the current of each inverter peaks at about 4 times its average. As rectangular pulses a quarter of a period long, that gives an RMS of twice the average.
+The ring draws 4.6 mA on average from vrail and returns it to vss, about 0.77 mA in each delay half. Each segment's average current follows from that split and the feed points, divided by the segment's width or cut count. An inner source stripe serves two fingers, so its strap carries 2/10 of a half's current in the PMOS and 2/5 in the NMOS. The met3 straps are fed from both ends, which we take to share equally, and the table also gives the case of one end alone in parentheses. vrail and vss arrive on the right met4 columns, and the left columns reach them through the met5 straps. We assume that the current of each inverter peaks at about 4 times its average. As rectangular pulses a quarter of a period long, that gives an RMS of twice the average.
 
 The SkyWater SKY130 Process Design Rules carry no electromigration limits that we could find. The kit's standard-cell technology LEF (sky130_fd_sc_hd, nominal) does, as the DCCURRENTDENSITY AVERAGE and ACCURRENTDENSITY RMS entries of each layer, stated for Tj = 90 C: 2.8 and 6.1 mA/um for met1 and met2, 6.8 and 14.9 mA/um for met3 and met4, 10.17 and 22.34 mA/um for met5, and average currents of 0.36 mA a cut for mcon, 0.29 mA for via1, 0.48 mA for via2 and via3 and 2.49 mA for via4. These are the limits below.
 
 | segment | average current | width or cuts | per um or per cut | average limit | share |
 |---|---|---|---|---|---|
 | PMOS inner source strap, met1 | 0.153 mA | 0.26 um | 0.59 mA/um | 2.8 mA/um | 21% |
-| mcon under it | 0.153 mA | not planned | 0.153 mA on 1 cut | 0.36 mA | 43% on 1 cut |
-| via1 under it | 0.153 mA | 2 cuts | 0.077 mA | 0.29 mA | 26% |
-| met2 strip | at most one strap's 0.153 mA between via2 cuts | not planned | | 2.8 mA/um | any legal width |
-| via2 to the met3 strap, every 0.4 um over a half's 4.7 um inverter | 0.77 mA | 12 cuts | 0.064 mA | 0.48 mA | 13% |
-| vrail met3 strap, each row, at a fed end | 1.15 (2.3) mA | 1.4 um | 0.82 (1.64) mA/um | 6.8 mA/um | 12% (24%) |
-| via3 from a strap end to its met4 column | 1.15 (2.3) mA | not planned | | 0.48 mA | needs 3 (5) cuts |
-| right met4 column | 4.6 mA | 2 um | 2.3 mA/um | 6.8 mA/um | 34% |
-| left met4 column | 2.3 mA | 2 um | 1.15 mA/um | 6.8 mA/um | 17% |
-| via4 at each column | 2.3 mA | not planned | | 2.49 mA | 92% on 1 cut, so 2 cuts |
-| met5 strap along the axis | 2.3 mA | 3 um | 0.77 mA/um | 10.17 mA/um | 8% |
+| mcon under it | 0.153 mA | 5 cuts | 0.031 mA | 0.36 mA | 9% |
+| via1 from it to the met2 strip | 0.153 mA | 1 cut | 0.153 mA | 0.29 mA | 53% |
+| via2 above it, to the met3 strap | 0.153 mA | 1 cut | 0.153 mA | 0.48 mA | 32% |
+| vrail met3 strap, each row, at a fed end | 1.15 (2.3) mA | 1.25 um | 0.92 (1.84) mA/um | 6.8 mA/um | 14% (27%) |
+| via3 from a vrail strap end to its column | 1.15 (2.3) mA | 6 cuts | 0.19 (0.38) mA | 0.48 mA | 40% (80%) |
+| right met4 column, either side of the pin | 2.3 mA | 1.6 um | 1.44 mA/um | 6.8 mA/um | 21% |
+| via4 at each column end of a met5 strap | 2.3 mA | 2 cuts | 1.15 mA | 2.49 mA | 46% |
+| met5 strap, vrail or vss | 2.3 mA | 3.2 um | 0.72 mA/um | 10.17 mA/um | 7% |
 | NMOS inner source strap, met1 | 0.307 mA | 0.26 um | 1.18 mA/um | 2.8 mA/um | 42% |
-| mcon under it | 0.307 mA | not planned | 0.307 mA on 1 cut | 0.36 mA | 85% on 1 cut, so 2 cuts |
-| vss stack at each source strap, via1 | 0.307 mA | 2 cuts (assumed) | 0.153 mA | 0.29 mA | 53% |
-| the same stack, via2 | 0.307 mA | 2 cuts (assumed) | 0.153 mA | 0.48 mA | 32% |
-| vss met3 strap, each row, at a fed end | 1.15 (2.3) mA | 2 um | 0.58 (1.15) mA/um | 6.8 mA/um | 8% (17%) |
-| present drawing, met1 line on the axis at its fed end | 4.6 mA | 0.29 um | 15.9 mA/um | 2.8 mA/um | 570% |
-| present drawing, via1 at the feed | 4.6 mA | 1 cut | 4.6 mA | 0.29 mA | 1590% |
-| present drawing, via2 and via3 at the feed | 4.6 mA | 1 cut each | 4.6 mA | 0.48 mA | 960% |
+| mcon under it | 0.307 mA | 4 cuts | 0.077 mA | 0.36 mA | 21% |
+| via1 from it to the met2 strip | 0.307 mA | 2 cuts | 0.153 mA | 0.29 mA | 53% |
+| met2 strip to the via2 beside the strap | 0.307 mA | 0.7 um | 0.44 mA/um | 2.8 mA/um | 16% |
+| via2 to the vss met3 strap, three a half | 0.26 mA | 1 cut | 0.26 mA | 0.48 mA | 53% |
+| vss met3 strap, each row, at a fed end | 1.15 (2.3) mA | 2.15 um | 0.53 (1.07) mA/um | 6.8 mA/um | 8% (16%) |
+| via3 from a vss strap end to its column | 1.15 (2.3) mA | 12 cuts | 0.096 (0.19) mA | 0.48 mA | 20% (40%) |
+| previous drawing, met1 line on the axis at its fed end | 4.6 mA | 0.29 um | 15.9 mA/um | 2.8 mA/um | 570% |
+| previous drawing, via1 at the feed | 4.6 mA | 1 cut | 4.6 mA | 0.29 mA | 1590% |
+| previous drawing, via2 and via3 at the feed | 4.6 mA | 1 cut each | 4.6 mA | 0.48 mA | 960% |
 
-Every planned segment stays within the kit's average limits, provided via3 and via4 get the cut counts in the table. The NMOS source straps and the vss via1 cuts have the least room. With the RMS at twice the average, the NMOS inner source strap carries 2.36 mA/um against 6.1 mA/um (39%), and a met3 strap fed from one end 3.3 mA/um against 14.9 mA/um. The peaks are about 0.61 mA in a PMOS inner strap and 1.23 mA in an NMOS inner strap. The present drawing exceeds the average limit 5.7 times on its met1 line and 9.6 to 15.9 times at its single cuts, and its line carries 31.7 mA/um RMS against 6.1 mA/um.
+Every segment of the drawing stays within the kit's average limits, with a strap fed from one end alone too. The via3 cuts at a vrail strap's end and the source straps' via1 and via2 cuts have the least room. With the RMS at twice the average, the NMOS inner source strap carries 2.36 mA/um against 6.1 mA/um (39%), and a vrail strap fed from one end 3.7 mA/um against 14.9 mA/um. The peaks are about 0.61 mA in a PMOS inner strap and 1.23 mA in an NMOS inner strap. The previous drawing exceeded the average limit 5.7 times on its met1 line and 9.6 to 15.9 times at its single cuts, and its line carried 31.7 mA/um RMS against 6.1 mA/um.
 
-The kit's maintainers also publish estimated limits, scaled from other aluminium processes by metal thickness, in the electromigration table of their layer resistance and capacitance spreadsheet: 0.65 mA/um for met1 and met2, 1.5 mA/um for met3 and met4 and 2.3 mA/um for met5, with none for vias. Against those the NMOS source straps (1.18 mA/um), the right met4 column (2.3 mA/um) and a met3 strap fed from one end (1.64 mA/um) would be over, and the PMOS source straps (0.59 mA/um) close to the limit. The LEF figures hold at a junction temperature of 90 C, above the hot corners' 85 C.
+The kit's maintainers also publish estimated limits, scaled from other aluminium processes by metal thickness, in the electromigration table of their layer resistance and capacitance spreadsheet: 0.65 mA/um for met1 and met2, 1.5 mA/um for met3 and met4 and 2.3 mA/um for met5, with none for vias. Against those the NMOS source straps (1.18 mA/um) and a vrail strap fed from one end (1.84 mA/um) would be over, the right met4 column (1.44 mA/um) and the PMOS source straps (0.59 mA/um) close to the limit, and the rest within it. The LEF figures hold at a junction temperature of 90 C, above the hot corners' 85 C.
