@@ -188,7 +188,7 @@ Cases for the drawn core
      - CI time with settled benches, the model and the faults
      - serious
      - Coarse-step settling passes, the layout and core faults in ``signoff/core.toml``, main run and fault phase timed apart
-     - Not met. The last whole run of ``.ci/run`` (commit 369e68b, idle machine) took 56.2 minutes on 8 cores and 322 CPU-minutes, with both configurations at once: ``signoff/cobring.toml`` 2119 s of main run and 1238 s of fault phase, ``signoff/core.toml`` 860 s and 4 s. The model bench, fitted in one ngspice process and checked against two whole-LO runs a corner, takes about 8 CPU-minutes a corner, and its planted fault reruns it at every corner. The README records both configurations
+     - Not met. The whole run of ``.ci/run`` on commit b92b414 took 81.5 minutes and 448.6 CPU-minutes on a machine shared at low priority with design runs (README). Before that, the run of commit 369e68b (idle machine) took 56.2 minutes on 8 cores and 322 CPU-minutes, with both configurations at once: ``signoff/cobring.toml`` 2119 s of main run and 1238 s of fault phase, ``signoff/core.toml`` 860 s and 4 s. The model bench, fitted in one ngspice process and checked against two whole-LO runs a corner, takes about 8 CPU-minutes a corner, and its planted fault reruns it at every corner. The README records both configurations
    * - P4
      - The band bench with no corners cannot see each corner's fit, and a search that clears every bit never counts code 0
      - serious
@@ -283,7 +283,12 @@ A reading of the layout script and one resistance extraction of the drawn core r
      - A resistance extraction ran the ring 41 to 47% slow
      - serious until explained
      - R13 and R14
-     - TBD
+     - Open. The supply's part is removed (R13). The gates' part remains (R14): of the drivers-to-gates path, the extraction's lumping of each finger's gate adds about 580 Ohm (PMOS) and 500 Ohm (NMOS) over a distributed gate, about 3 ps or 4% of a 68 ps stage by hand estimate (band plan, resistance view), and the rest is the drawing's own bars. Ring transients on the resistance view of the redrawn core were started at tt (typical point) and at ss_cold and ss_hot (code 0, vc 1.2 V) but did not finish: one run of 31 ns takes most of an hour alone, and the machine was shared with the sign-off run. coverage_core is therefore not shown on the resistance view
+   * - R16b
+     - Details: the via3 field of each MIM came from floating-point floors, the schematic's junction areas assumed one finger, and the start-up hold (2 um NMOS on a1) cannot hold a1 against x1's 36 um PMOS
+     - minor
+     - Integer via-field arithmetic with a stated 0.4 um inset (3 x 5 cuts a bank unit kept, since a 4 x 6 field's larger met4 plate adds about 1 fF to each node); ad, as, pd and ps of every drawn multi-finger device from its fingers; the core's comment states that the hold only tips the sides and antiphase rests on the cross-coupled pairs
+     - DRC and LVS of ``signoff/core.toml``; ``startup`` at every corner checks antiphase at the buffer outputs from a cold and from an in-phase start (sign-off run of b92b414). ``make startup-mismatch`` at tt was stopped after 12 of its 30 samples: every one reached antiphase full swing, 38.2 to 42.7 ns after a cold enable and 3.5 to 5.2 ns after an in-phase start. The other 18 samples and the waveform run of a1 and b1 during the hold at ss_hot and ff_cold were not made
    * - Q4
      - The latch-up loop cannot be simulated with these tools
      - serious

@@ -1,6 +1,6 @@
 # cobring
 
-cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a single-phase passive mixer in a low-IF OOK wake-up receiver. A three-stage pseudo-differential ring runs from a 1.35 V rail that a small regulator makes from the 1.62 to 1.98 V supply. The delay cells' PMOS sit in a forward-biased n-well whose bias follows the PMOS threshold, so the slow, cold corners gain the most speed. A 4-bit capacitor bank sets the band, a control voltage tunes within it, and two AC-coupled buffers, biased from their own output duty, square the ring's outputs into the mixer gates. Every block is hand-written SPICE at transistor level on the kit's devices, and the ring core is drawn (`layout/cobring_core.py`) and signed off on its extracted netlist. A band search in SystemVerilog (`rtl/band_search.sv`) sets the bank from the PLL's divided LO, and a timed real-number model (`model/cobring_vco.sv`), fitted at each corner, stands in for the LO in the chip's simulations. The datasheet is `doc/datasheet.md`.
+cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a single-phase passive mixer in a low-IF OOK wake-up receiver. A three-stage pseudo-differential ring runs from a 1.35 V rail that a small regulator makes from the 1.62 to 1.98 V supply. The delay cells' PMOS sit in a forward-biased n-well whose bias follows the PMOS threshold, so the slow, cold corners gain the most speed. A 4-bit capacitor bank sets the band, a control voltage tunes within it, and two AC-coupled buffers, biased from their own output duty, square the ring's outputs into the mixer gates. Every block is hand-written SPICE at transistor level on the kit's devices, and the ring core is drawn (`layout/cobring_core.py`) and signed off on its extracted netlist. Its supply runs in met3 straps over the rows, fed from both ends, and p+ and n+ tie strips flank the forward-biased well (`doc/layout.md`). A band search in SystemVerilog (`rtl/band_search.sv`) sets the bank from the PLL's divided LO, and a timed real-number model (`model/cobring_vco.sv`), fitted at each corner, stands in for the LO in the chip's simulations. The datasheet is `doc/datasheet.md`.
 
 ```
           vdd ──────────────────┬──────────────────────────────┬──────────────┐
@@ -21,35 +21,36 @@ cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a sing
 
 ## Results
 
-The figures below are from whole runs of `.ci/run` on clean clones of commits 07799b0 and 369e68b, which gave the same figures. Each runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers; signoff's own tables call such a run "schematic", because two of its three cells are. A range gives the worst and best corner of the five, and the corner named is the worst. The datasheet (`doc/datasheet.md`) has every row at every corner, the error budget and the curves.
+The figures below are from the whole run of `.ci/run` on a clean clone of commit b92b414, which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers; signoff's own tables call such a run "schematic", because two of its three cells are. A range gives the worst and best corner of the five, and the corner named is the worst. The datasheet (`doc/datasheet.md`) has every row at every corner, the error budget and the curves.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| lo_typical | 2400 to 2480 MHz | 2425.8 MHz (code 5, vc 0.23 V) | tt | extracted core | `lo`, cobring |
-| swing | at least 90% of vdd | 104.0 to 110.5% | ff_hot | extracted core | `channel`, cobring |
-| coverage | margin at least 0 MHz | 50.4 to 94.2 MHz | tt | extracted core | `channel`, cobring |
-| coverage_core | margin at least 0 MHz, core alone | 48.2 to 89.1 MHz | ff_cold | extracted core | `core`, core |
-| kvco | 150 to 700 MHz/V | 209.8 to 411.2 MHz/V | ss_cold | extracted core | `channel`, cobring |
-| pushing | at most 30 MHz/V | 12.4 to 21.7 MHz/V | ss_hot | extracted core | `channel`, cobring |
-| skew | -8 to 8 deg, mean +- 3 sigma | -3.07 to 3.13 deg | tt, 30 samples | extracted core | `lo`, cobring |
-| duty_p | 46 to 54%, mean +- 3 sigma | 49.46 to 51.20% | tt, 30 samples | extracted core | `lo`, cobring |
-| duty_n | 46 to 54%, mean +- 3 sigma | 49.54 to 51.14% | tt, 30 samples | extracted core | `lo`, cobring |
-| phase_margin | at least 55 deg | 67.4 to 80.6 deg | ff_cold | extracted core | `loop`, cobring |
-| startup | at most 400 ns | 30.2 to 97.2 ns | ss_cold | extracted core | `startup`, cobring |
-| supply_current | at most 7 mA | 5.80 mA | tt | extracted core | `lo`, cobring |
-| model_frequency | at most 2% | 0.23 to 1.80% | ss_cold | model against the whole LO, extracted core | `model`, cobring |
-| phase_noise (stretch, an estimate) | at most -88 dBc/Hz | -95.0 to -97.0 dBc/Hz | tt | extracted core, `.noise` | `noise`, cobring |
+| lo_typical | 2400 to 2480 MHz | 2442.0 MHz (code 5, vc 0.44 V) | tt | extracted core | `lo`, cobring |
+| swing | at least 90% of vdd | 104.1 to 110.5% | ff_hot | extracted core | `channel`, cobring |
+| coverage | margin at least 0 MHz | 40.8 to 93.9 MHz | ss_cold | extracted core | `channel`, cobring |
+| coverage_core | margin at least 0 MHz, core alone | 34.1 to 91.0 MHz | ss_cold | extracted core | `core`, core |
+| kvco | 150 to 700 MHz/V | 303.8 to 428.4 MHz/V | ss_hot | extracted core | `channel`, cobring |
+| pushing | at most 30 MHz/V | 12.6 to 19.6 MHz/V | ss_hot | extracted core | `channel`, cobring |
+| pushing_low_supply | at most 30 MHz/V at ff_hot and 1.62 V | 33.4 MHz/V, not met | ff_hot, 1.62 V | extracted core | `channel`, cobring |
+| skew | -8 to 8 deg, mean +- 3 sigma | -2.76 to 2.47 deg | tt, 30 samples | extracted core | `lo`, cobring |
+| duty_p | 46 to 54%, mean +- 3 sigma | 49.42 to 51.20% | tt, 30 samples | extracted core | `lo`, cobring |
+| duty_n | 46 to 54%, mean +- 3 sigma | 49.51 to 51.13% | tt, 30 samples | extracted core | `lo`, cobring |
+| phase_margin | at least 55 deg, loop broken at the sense line | 67.4 to 80.6 deg by the step response; 44.9 deg at tt by double injection | ff_cold | extracted core | `loop`, cobring |
+| startup | at most 400 ns | 30.4 to 95.3 ns | ss_cold | extracted core | `startup`, cobring |
+| supply_current | at most 7 mA | 5.81 mA | tt | extracted core | `lo`, cobring |
+| model_frequency | at most 2% | 0.62 to 1.21% | ss_cold | model against the whole LO, extracted core | `model`, cobring |
+| phase_noise (stretch, an estimate) | at most -88 dBc/Hz | -95.3 to -96.9 dBc/Hz | tt | extracted core, `.noise` | `noise`, cobring |
 | band_bench, band_reset | 0 failures, 0 unknown outputs | 0, 0 | | logic, Icarus | `band`, cobring |
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | 0.489 ns, 0.199 ns, 0 | slow, fast | logic, ORFS on sky130hd | `flow`, cobring |
 | DRC, LVS, extraction of the core | zero errors, match, C only | pass | | layout | core |
 
-Every row of the specification is met at every corner. The ring reaches ss_cold because the delay cells' n-well is forward-biased by a diode-connected lvt PMOS, whose Vsg follows the PMOS threshold (`doc/band_plan.md`). The model's worst point (1.80% at ss_cold) is a code-2 point at vc 1.17 V, where the model reads slow, and its margin there is thin. The phase-noise estimate is set by the regulator's noise on the rail, 22 to 27 dB above the ring's own term, which sits 3.2 to 6.3 dB above the bound of 7.33 kT/P for the ring's power (`doc/phase_noise.md`). The loop bench also prints a double-injection `.ac` margin at the operating point as a cross-check (44.9 deg at tt); the operating point holds the ring metastable, so the row uses the step response with the ring running. Start-up also prints the rail overshoot (0.42 to 1.38% against a design target of 3%) and the time after enable from which the LO stays within 1% of its final frequency (72 to 155 ns), at code 6 and vc 0.44 V.
+Two rows are not met. pushing_low_supply, the crossing of ff, 85 C and 1.62 V that the crossing runs found, reads 33.4 MHz/V because the regulator has too little headroom there; it stands open in `signoff/pending`. phase_margin's figure comes from the step response with the ring running, but the loop bench's double-injection `.ac` at the operating point gives 44.9 deg at tt, and the row now names the loop broken at the sense line. The two methods disagree, so the row is not met until the loop bench measures the margin by injection with the ring's running load. signoff judges the step figure, so it reads the row as met. Every other row is met at every corner. The ring reaches ss_cold because the delay cells' n-well is forward-biased by a diode-connected lvt PMOS, whose Vsg follows the PMOS threshold (`doc/band_plan.md`). The core's supply straps and tie strips cost it about 3.3% of speed on the C-only view, and ss_cold now needs code 0 (`doc/failures.md`). The phase-noise estimate is set by the regulator's noise on the rail (`doc/phase_noise.md`). Start-up also prints the rail overshoot (0.42 to 1.39% against a design target of 3%) and the time after enable from which the LO stays within 1% of its final frequency (72 to 154 ns), at code 6 and vc 0.44 V.
 
 ![the drawn ring core: delay cells along the axis, each node's bank above and below, band-level inverters with the well-bias diode at their end, and the vc divider with the well-bias resistor on the right](doc/plots/core_layout.png)
 
-`doc/crossings.md` and `doc/mismatch.md` hold the runs outside CI: the whole LO and each block alone at the eight crossing corners, and 30 mismatch samples at tt, ss_hot and ff_cold. The crossings found three things that no row of the specification covers: the regulator leaks about 165 uA when off at hot ff, the buffers put up to 2.07 V on the mixer gates at 1.98 V, and the LO draws up to 7.26 mA at ff_hot (the 7 mA row applies at tt).
+`doc/crossings.md` and `doc/mismatch.md` hold the runs outside CI: the whole LO and each block alone at the eight crossing corners, and 30 mismatch samples at tt, ss_hot and ff_cold (the mismatch runs were made on the drawing before the supply rework). On the redrawn core `lo`, `startup` and `channel` tune, start and cover at every crossing, and pushing at ff with 1.62 V is the one row missed. The crossings also found three things that no row of the specification covers: the regulator leaks about 165 uA when off at hot ff, the buffers put up to 2.07 V on the mixer gates at 1.98 V, and the LO draws up to 6.93 mA at ff_hot_rc_high (the 7 mA row applies at tt). The resistance view of the core, outside CI, is in the band plan and the layout note: the supply now drops about 16 mV to every cell, but the gates still hang from bars contacted at one end, and ring transients on that view were not completed.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/cobring.toml` in SIGNOFF PASS. Four planted faults are caught: a bank unit drawn small (LVS, core), the regulator's feed-forward capacitor shrunk (phase_margin), a regulator divider unit 10% long (model_frequency) and the band search's nearer-code comparison reversed (band_bench).
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/cobring.toml` in SIGNOFF OPEN, with pushing_low_supply its one open item, so the whole LO is not signed off. Four planted faults are caught: a bank unit drawn small (LVS, core), the regulator's feed-forward capacitor shrunk (phase_margin), a regulator divider unit 10% long (model_frequency) and the band search's nearer-code comparison reversed (band_bench).
 
 ## Use
 
@@ -62,7 +63,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. In that run
 | band[3:0] | in | CMOS, vdd | higher code adds capacitance and lowers the frequency |
 | lo_p, lo_n | out | rail to rail | each drives two nfet_01v8 gates of 10/0.15 um |
 
-The band code must come from a search at the chip's own corner, which `rtl/band_search.sv` makes with vc held at 0.35 V (its ports and timing are in the datasheet). `doc/band_plan.md` has the bank's steps and coverage on the drawn core, and the `lo` bench's typical point is code 5 with vc at 0.23 V, where the LO ran at 2439.4 MHz at tt (`signoff sim signoff/cobring.toml lo --corner tt --samples 0`, extracted core, a run that found this point itself).
+The band code must come from a search at the chip's own corner, which `rtl/band_search.sv` makes with vc held at 0.35 V (its ports and timing are in the datasheet). `doc/band_plan.md` has the bank's steps and coverage on the drawn core, and the `lo` bench's typical point is code 5 with vc at 0.44 V, where the LO ran at 2442 MHz at tt in the sign-off run of b92b414 (extracted core). That point came from `signoff sim signoff/cobring.toml lo --corner tt --samples 0` on the redrawn core, which started from the previous point (vc 0.23 V, 2351.4 MHz there) and tuned itself to vc 0.457 V.
 
 ## Files
 
@@ -93,11 +94,11 @@ make check     # tests of the measurement code
 
 ## CI time
 
-The last whole run of `.ci/run` (commit 369e68b, on a clean clone of an otherwise idle machine) took 56.2 minutes on 8 cores and 322 CPU-minutes (user and system time of the runs and their ngspice processes), and the run of 07799b0 before it 59.6 minutes. The two configurations run at once and share the cores.
+The whole run of `.ci/run` on commit b92b414 took 81.5 minutes on 8 cores and 448.6 CPU-minutes (user and system time of the runs and their ngspice processes). That run shared the machine with crossing and mismatch runs at the lowest priority, so its wall time is longer than an idle machine's would be and its CPU time may be inflated too. The two configurations run at once and share the cores.
 
-| configuration | main run | fault phase | whole run on 8 cores | CPU-minutes | verdict |
+| configuration | main run | fault phase | whole run | CPU-minutes | verdict |
 |---|---|---|---|---|---|
-| `signoff/cobring.toml` | 2119 s | 1238 s | 56.0 min | 289.0 | PASS |
-| `signoff/core.toml` | 860 s | 4 s | 14.4 min | 32.5 | PASS |
+| `signoff/cobring.toml` | 3311 s | 1567 s | 81.3 min | 409.4 | OPEN |
+| `signoff/core.toml` | 1035 s | 4 s | 17.3 min | 39.0 | PASS |
 
-This is nearly twice the aim of 30 minutes. The model bench (about 8 CPU-minutes a corner, fit and whole-LO check) and its planted fault, which reruns it at every corner, add about 80 CPU-minutes, and the flow about 4. Retiring the bank-switch fault took 1178 s out of the core's fault phase. Most of the rest is the `lo` bench's 30 mismatch samples and the `channel` searches, as before.
+This is well over the aim of 30 minutes and 180 CPU-minutes, and over the 363 CPU-minutes of the run of b687bf8 before the core was redrawn. The new locked row pushing_low_supply adds a sixth `channel` run (about 13 CPU-minutes), and each `channel` corner takes 14 to 17 CPU-minutes. We did not separate the rest of the growth from the shared machine's effect. The model bench and its planted fault, the `lo` bench's 30 mismatch samples and the `channel` searches remain the bulk.

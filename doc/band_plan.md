@@ -59,7 +59,7 @@ The C-only extraction carries no wire resistance, so a resistance extraction (`l
 
 The supply is now shared: the far cell sees 0.5 mV more drop than the near one, and what remains in every cell lies in each finger's own contacts and li. The gate paths are unchanged, because the bars are still contacted at one end (see the design review, R14). Part of that figure is the extraction's own. Magic ties each finger's gate terminal to its bar through about the whole finger's poly: 970 Ohm at the median over the 60 PMOS fingers (0.15 x 3.6 um, 24 squares at about 48 Ohm/sq, 1157 Ohm) and 839 Ohm over the 30 NMOS fingers (0.15 x 3.2 um, 1028 Ohm). A distributed gate contacted at one end acts as one third of its finger, 386 and 343 Ohm. With about 5 fF of gate a finger, the lumping adds roughly 3 ps to each stage's gate delay, about 4% of a 68 ps stage, so by this hand estimate it explains only a small part of the slowdown, and the rest is the drawing's own.
 
-RC_RUNS_TBD
+We started the core bench on the resistance view of this drawing at tt (code 5, vc 0.44 V) and at ss_cold and ss_hot (code 0, vc 1.2 V), the points that bound coverage at the fast end. None finished: a 31 ns ring transient on this netlist takes most of an hour of CPU, the first attempts ran into the bench's and `signoff sim`'s time limits, and the later ones shared the machine with the sign-off run. So coverage_core is not shown on the resistance view, and the C-only and resistance figures cannot yet stand side by side here. The before-rework figures above are the only resistance-view frequencies we have.
 
 ## Attempts at ss_cold
 

@@ -2,7 +2,7 @@
 
 The five corners of the specification pair ss with 1.62 V and ff with 1.98 V, and put the passives at the transistors' own corner. The crossing corners in `crossings/crossings.toml` break those pairings: ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, tt at 1.62 V and at 1.98 V, and the passives against the transistors (ss with res and cap low, ff with res and cap high, each at its corner's supply and temperature). CI does not run them.
 
-`make crossings` runs `signoff sim crossings/crossings.toml core ldo buffer lo startup` at the eight corners with no mismatch. `lo`, `startup` and `core` run the extracted core (`lo` and `startup` with the schematic regulator and buffers), and `ldo` and `buffer` run their schematic block alone. `lo`, `startup` and `core` were run at all eight corners on the well-biased core (commit b4715da, `signoff sim crossings/crossings.toml core lo startup`). At ss_cold_rc_low `lo` stopped there with "the ring runs too slowly for a settling pass", because its first pass started the pass gate at a guessed Vsg that let the rail sag to about 1.02 V. The deck now moves the gate by half the rail's error when the rail is more than 50 mV off, and that row comes from a rerun with the fixed deck (see the failure notes). The regulator and buffer tables are older (commit 4c2ac28), because those blocks did not change.
+`make crossings` runs `signoff sim crossings/crossings.toml core ldo buffer lo startup channel` at the eight corners with no mismatch. `lo`, `startup`, `channel` and `core` run the extracted core (the first three with the schematic regulator and buffers), and `ldo` and `buffer` run their schematic block alone. `lo`, `startup` and `channel` were run at all eight corners on the redrawn core with its supply straps (commit c4f4968, the same drawing as the sign-off run of b92b414). Because the locked rows include pushing_low_supply, which sits at 1.62 V, `signoff sim` also ran `channel` at each crossing with its supply at 1.62 V; those runs are not tabled. The regulator and buffer tables are older (commit 4c2ac28), because those blocks did not change.
 
 ## Whole LO
 
@@ -10,50 +10,67 @@ The five corners of the specification pair ss with 1.62 V and ff with 1.98 V, an
 
 | corner | freq (MHz) | code | vc (V) | duty_p / duty_n (%) | skew (deg) | supply current (mA) |
 |---|---|---|---|---|---|---|
-| ss_cold_hv | 2428.0 | 1 | 0.350 | 50.74 / 50.77 | -0.15 | 5.11 |
-| ff_hot_lv | 2440.2 | 14 | 0.424 | 49.59 / 49.63 | -0.07 | 6.72 |
-| tt_lv | 2421.3 | 5 | 0.230 | 50.03 / 50.07 | -0.13 | 5.63 |
-| tt_hv | 2428.2 | 5 | 0.230 | 50.39 / 50.42 | -0.11 | 6.00 |
-| ss_cold_rc_low | 2433.9 | 1 | 0.316 | 50.47 / 50.45 | -0.15 | 4.88 |
-| ss_hot_rc_low | 2433.2 | 2 | 0.296 | 50.17 / 50.17 | -0.19 | 5.22 |
-| ff_hot_rc_high | 2440.9 | 12 | 0.378 | 49.94 / 49.96 | -0.05 | 6.97 |
-| ff_cold_rc_high | 2435.3 | 7 | 0.284 | 49.58 / 49.62 | -0.09 | 6.36 |
+| ss_cold_hv | 2431.1 | 0 | 0.439 | 50.69 / 50.71 | -0.14 | 5.08 |
+| ff_hot_lv | 2439.0 | 13 | 0.354 | 49.59 / 49.63 | -0.05 | 6.71 |
+| tt_lv | 2437.8 | 5 | 0.440 | 50.01 / 50.06 | -0.13 | 5.64 |
+| tt_hv | 2444.4 | 5 | 0.440 | 50.37 / 50.40 | -0.11 | 6.01 |
+| ss_cold_rc_low | 2444.3 | 0 | 0.392 | 50.44 / 50.42 | -0.14 | 4.86 |
+| ss_hot_rc_low | 2438.9 | 1 | 0.284 | 50.16 / 50.16 | -0.17 | 5.20 |
+| ff_hot_rc_high | 2440.3 | 11 | 0.197 | 49.95 / 49.96 | -0.04 | 6.93 |
+| ff_cold_rc_high | 2432.4 | 7 | 0.443 | 49.55 / 49.59 | -0.09 | 6.38 |
 
-Every crossing tunes into the channel, duty stays within 0.8 point of 50% and skew under 0.3 deg. The highest current is 6.97 mA at ff_hot_rc_high, just under 7 mA. The specification applies its 7 mA at tt, where the LO draws 5.80 mA, but the forward well bias makes the ring at fast corners draw more than it did (6.61 mA there before the change).
+Every crossing tunes into the channel, duty stays within 0.7 point of 50% and skew under 0.2 deg. The highest current is 6.93 mA at ff_hot_rc_high, just under 7 mA. The specification applies its 7 mA at tt, where the LO draws 5.81 mA.
+
+## Channel
+
+`channel` tunes the LO to 2440 MHz in its own run, measures Kvco and pushing there, and the coverage of the best band code.
+
+| corner | code | vc (V) | freq (MHz) | Kvco (MHz/V) | pushing (MHz/V) | swing (% of vdd) | coverage margin (MHz, code) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 0 | 0.467 | 2449.4 | 486.6 | 11.4 | 106.7 | 46.9 (0) |
+| ff_hot_lv | 13 | 0.356 | 2439.2 | 402.6 | 33.4 | 105.4 | 82.5 (13) |
+| tt_lv | 5 | 0.449 | 2440.6 | 357.4 | 22.6 | 107.5 | 90.5 (5) |
+| tt_hv | 5 | 0.435 | 2441.8 | 382.2 | 12.7 | 105.2 | 96.1 (5) |
+| ss_cold_rc_low | 0 | 0.377 | 2438.3 | 264.0 | 10.6 | 110.6 | 84.4 (0) |
+| ss_hot_rc_low | 2 | 0.532 | 2440.5 | 306.0 | 15.2 | 107.0 | 66.8 (2) |
+| ff_hot_rc_high | 11 | 0.200 | 2441.6 | 527.6 | 22.8 | 104.0 | 10.6 (11) |
+| ff_cold_rc_high | 7 | 0.468 | 2440.2 | 347.2 | 17.1 | 104.9 | 62.3 (7) |
+
+Every crossing covers the channel and keeps Kvco within 150 to 700 MHz/V. Pushing is 33.4 MHz/V at ff_hot_lv, over the 30 MHz/V limit; that crossing is the locked row pushing_low_supply (ff at 85 C and 1.62 V), which stands open in `signoff/pending` until the regulator gives more headroom. The thinnest coverage is ff_hot_rc_high, 10.6 MHz on code 11. The swing is the peak-to-peak of the outputs, which overshoot the rails, so it reads above 100% of vdd.
 
 ## Start-up
 
-`startup` enables the LO cold at code 6 and vc 0.44 V, a fixed point that is not tuned to the channel.
+`startup` enables the LO cold at code 6 and vc 0.44 V, a fixed point that is not tuned to the channel, and then starts it again from an in-phase ring.
 
 | corner | enable to full swing (ns) | rail overshoot (%) | frequency within 1% after (ns) | final frequency (MHz) |
 |---|---|---|---|---|
-| ss_cold_hv | 50.4 | 0.46 | 96.4 | 1845 |
-| ff_hot_lv | 35.0 | 0.31 | 65.7 | 3128 |
-| tt_lv | 44.5 | 0.65 | 105.5 | 2390 |
-| tt_hv | 38.3 | 0.66 | 85.7 | 2396 |
-| ss_cold_rc_low | 77.7 | 1.97 | 122.1 | 1974 |
-| ss_hot_rc_low | 39.5 | 0.56 | 92.7 | 2168 |
-| ff_hot_rc_high | 38.9 | 0.80 | 98.9 | 3140 |
-| ff_cold_rc_high | 42.6 | 0.70 | 94.9 | 2625 |
+| ss_cold_hv | 50.0 | 0.46 | 96.3 | 1790 |
+| ff_hot_lv | 35.3 | 0.31 | 65.8 | 3028 |
+| tt_lv | 43.0 | 0.66 | 105.0 | 2316 |
+| tt_hv | 38.0 | 0.66 | 85.7 | 2322 |
+| ss_cold_rc_low | 76.9 | 2.00 | 121.7 | 1918 |
+| ss_hot_rc_low | 38.6 | 0.56 | 92.6 | 2101 |
+| ff_hot_rc_high | 39.3 | 0.80 | 98.7 | 3028 |
+| ff_cold_rc_high | 42.4 | 0.71 | 94.7 | 2545 |
 
-Start-up holds its 400 ns row with a wide margin at all eight crossings, and the rail overshoot stays under the 3% design target.
+Start-up holds its 400 ns row with a wide margin at every crossing, and the rail overshoot stays under the 3% design target. The two ff rows with res and cap high were rerun alone after their first runs passed `signoff sim`'s 40-minute limit at low priority on a shared machine.
 
 ## Core alone
 
-`core` runs the core alone on an ideal 1.35 V rail, loaded by the buffers' input stages, and prints the coverage margin of the best code near the searched one.
+`core` runs the core alone on an ideal 1.35 V rail, loaded by the buffers' input stages, and prints the coverage margin of the best code near the searched one. These are from the redrawn core (`signoff sim crossings/crossings.toml core`, commit c4f4968; ss_cold_hv was rerun alone after its first run timed out on a shared machine).
 
 | corner | coverage margin (MHz) | best code |
 |---|---|---|
-| ss_cold_hv | 68.8 | 1 |
-| ff_hot_lv | 83.4 | 14 |
-| tt_lv | 56.8 | 5 |
-| tt_hv | 53.9 | 5 |
-| ss_cold_rc_low | 73.4 | 1 |
-| ss_hot_rc_low | 107.3 | 3 |
-| ff_hot_rc_high | 70.5 | 12 |
-| ff_cold_rc_high | 73.5 | 7 |
+| ss_cold_hv | 36.6 | 0 |
+| ff_hot_lv | 90.5 | 13 |
+| tt_lv | 89.9 | 5 |
+| tt_hv | 92.1 | 5 |
+| ss_cold_rc_low | 86.0 | 0 |
+| ss_hot_rc_low | 66.3 | 2 |
+| ff_hot_rc_high | 25.6 | 11 |
+| ff_cold_rc_high | 56.0 | 7 |
 
-The core's supply is its own rail, so the supply crossings give their process corner's figure within a few MHz (tt gives 55.3 MHz at 1.8 V). Coverage now holds at every crossing, the cold ss ones included.
+The core's supply is its own rail, so the supply crossings give their process corner's figure within a few MHz (ss_cold gives 34.1 MHz and tt 91.0 MHz at 1.8 V in the sign-off run). Coverage holds at every crossing. The thinnest are ss_cold_hv on code 0 and ff_hot_rc_high on code 11.
 
 ## Regulator alone
 
@@ -91,7 +108,7 @@ Duty stays within 0.8 point of 50% and the edge skew within 2.9 deg. The swing i
 
 ## Open
 
-- No failure of a row was found at a crossing on the well-biased core, so no crossing case was added to the project's configuration. The one bench failure (`lo` at ss_cold_rc_low) was the deck's, and it is mended.
-- The LO draws up to 6.97 mA at ff_hot_rc_high and 7.26 mA at ff_hot (`lo`, both on the well-biased core). The specification's 7 mA holds at tt, where the limit applies.
+- Pushing at ff_hot_lv (33.4 MHz/V) is the one row missed at a crossing. The locked configuration keeps that case as the row pushing_low_supply, open until the regulator is redesigned. An earlier bench failure (`lo` at ss_cold_rc_low) was the deck's, and it is mended.
+- The LO draws up to 6.93 mA at ff_hot_rc_high (`lo` on the redrawn core) and drew 7.26 mA at ff_hot on the earlier drawing. The specification's 7 mA holds at tt, where the limit applies.
 - The regulator's off current of about 165 uA at the hot ff crossings has no row in the specification. It is recorded here and not mended.
 - The buffers' outputs overshoot vdd by up to 99 mV (98.5 mV at ss_cold_rc_low), and at 1.98 V that is 2.07 V on the mixer's 1.8 V gates. The specification has no row for it. Recorded here, not mended.

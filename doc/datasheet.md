@@ -6,7 +6,7 @@ Every figure below names its run and its view. "Extracted" means the ring core's
 
 ## Error budget
 
-The tables split the LO's frequency, duty and skew errors among its blocks at tt, at the `lo` bench's typical point (code 5, vc 0.23 V) wherever a point is fixed. Each share comes from a run of that block alone or of the whole LO, listed with its command in the error-budget note (`doc/error_budget.md`). Mismatch runs use 30 samples with fixed seeds, and a band is mean +- 3 sigma as in the specification's rows.
+The tables split the LO's frequency, duty and skew errors among its blocks at tt, at the `lo` bench's typical point of that drawing (code 5, vc 0.23 V) wherever a point is fixed. The budget's runs were made on the drawing before the supply rework and were not repeated on the present one, which runs about 3.3% slower and has its typical point at vc 0.44 V. Each share comes from a run of that block alone or of the whole LO, listed with its command in the error-budget note (`doc/error_budget.md`). Mismatch runs use 30 samples with fixed seeds, and a band is mean +- 3 sigma as in the specification's rows.
 
 | share of | ring core | bank | buffers | regulator | layout |
 |---|---|---|---|---|---|
@@ -59,33 +59,34 @@ One window is 128 ref_clk cycles (8 us), so one count is 4 MHz of LO. Each band 
 
 ## Results
 
-Every row of the specification at every corner, from the whole run of `.ci/run` on a clean clone of commit 07799b0 (`signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`). The run of commit 369e68b gave the same table. The table was written by `doc/results_table.py` from the two runs' `spec/values.csv`. Every row is met, the stretch row phase_noise included. Mismatch rows are mean +- 3 sigma over 30 samples at tt.
+Every row of the specification at every corner, from the whole run of `.ci/run` on a clean clone of commit b92b414 (`signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`), on the redrawn core with its supply straps. The table was written by `doc/results_table.py` from the run's two `spec/values.csv`. Mismatch rows are mean +- 3 sigma over 30 samples at tt, and pushing_low_supply stands in the mismatch column with its point. Two rows are not met: pushing_low_supply (33.4 MHz/V against 30) and phase_margin, whose step-response figure below is not confirmed by the double-injection cross-check (44.9 deg at tt); the README says why.
 
 | row | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | mismatch | view |
 |---|---|---|---|---|---|---|---|---|
-| lo_typical | MHz | 2426 |  |  |  |  |  | extracted core, schematic regulator and buffers |
-| swing | % of vdd | 106.1 | 107 | 110.5 | 104 | 104.8 |  | extracted core, schematic regulator and buffers |
-| coverage | MHz | 50.4 | 87.4 | 72.8 | 94.2 | 55.4 |  | extracted core, schematic regulator and buffers |
-| kvco | MHz/V | 294.4 | 411.2 | 209.8 | 374.6 | 340.2 |  | extracted core, schematic regulator and buffers |
-| pushing | MHz/V | 14.8 | 21.7 | 19.8 | 15 | 12.4 |  | extracted core, schematic regulator and buffers |
-| skew | deg |  |  |  |  |  | tt, 3sigma of 30 samples: -3.066 to 3.128 | extracted core, schematic regulator and buffers |
-| duty_p | % |  |  |  |  |  | tt, 3sigma of 30 samples: 49.46 to 51.2 | extracted core, schematic regulator and buffers |
-| duty_n | % |  |  |  |  |  | tt, 3sigma of 30 samples: 49.54 to 51.14 | extracted core, schematic regulator and buffers |
-| phase_margin | deg | 71.32 | 80.64 | 75.55 | 70.62 | 67.41 |  | extracted core, schematic regulator and buffers |
-| startup | ns | 40.76 | 50.91 | 97.16 | 30.19 | 33.08 |  | extracted core, schematic regulator and buffers |
-| supply_current | mA | 5.799 |  |  |  |  |  | extracted core, schematic regulator and buffers |
-| model_frequency | % | 0.229 | 1.032 | 1.799 | 1.004 | 0.399 |  | model against whole LO (extracted core) |
-| phase_noise | dBc/Hz | -95 | -96.57 | -95.43 | -96.19 | -96.95 |  | extracted core, schematic regulator and buffers |
+| lo_typical | MHz | 2442 |  |  |  |  |  | extracted core, schematic regulator and buffers |
+| swing | % of vdd | 106.1 | 107 | 110.5 | 104.1 | 104.9 |  | extracted core, schematic regulator and buffers |
+| coverage | MHz | 93.9 | 42.9 | 40.8 | 73.9 | 80.3 |  | extracted core, schematic regulator and buffers |
+| kvco | MHz/V | 377.2 | 303.8 | 428.4 | 407.8 | 427.6 |  | extracted core, schematic regulator and buffers |
+| pushing | MHz/V | 15.2 | 19.6 | 18.9 | 15.3 | 12.6 |  | extracted core, schematic regulator and buffers |
+| pushing_low_supply | MHz/V |  |  |  |  |  | ff_hot vdd=1.62: 33.4 | extracted core, schematic regulator and buffers |
+| skew | deg |  |  |  |  |  | tt, 3sigma of 30 samples: -2.76 to 2.473 | extracted core, schematic regulator and buffers |
+| duty_p | % |  |  |  |  |  | tt, 3sigma of 30 samples: 49.42 to 51.2 | extracted core, schematic regulator and buffers |
+| duty_n | % |  |  |  |  |  | tt, 3sigma of 30 samples: 49.51 to 51.12 | extracted core, schematic regulator and buffers |
+| phase_margin | deg | 71.29 | 80.63 | 75.51 | 70.59 | 67.37 |  | extracted core, schematic regulator and buffers |
+| startup | ns | 40.46 | 50.67 | 95.31 | 30.45 | 33.21 |  | extracted core, schematic regulator and buffers |
+| supply_current | mA | 5.815 |  |  |  |  |  | extracted core, schematic regulator and buffers |
+| model_frequency | % | 0.648 | 0.901 | 1.21 | 0.615 | 0.617 |  | model against whole LO (extracted core) |
+| phase_noise | dBc/Hz | -95.25 | -96.91 | -95.75 | -96.17 | -96.89 |  | extracted core, schematic regulator and buffers |
 | band_bench |  | 0 |  |  |  |  |  | logic |
 | band_reset |  | 0 |  |  |  |  |  | logic |
 | flow_setup | ns | 0.4888 |  |  |  |  |  | logic |
 | flow_hold | ns | 0.1991 |  |  |  |  |  | logic |
 | flow_route |  | 0 |  |  |  |  |  | logic |
-| coverage_core | MHz | 55.3 | 89.1 | 66 | 85.1 | 48.2 |  | extracted core alone |
+| coverage_core | MHz | 91 | 46.7 | 34.1 | 88.5 | 90.4 |  | extracted core alone |
 
 | row | limit |
 |---|---|
-| lo_typical | 2400 to 2480 MHz at the band plan's typical point (code 5, vc 0.23 V) |
+| lo_typical | 2400 to 2480 MHz at the band plan's typical point (code 5, vc 0.44 V) |
 | swing | at least 90% of vdd |
 | coverage, coverage_core | margin at least 0 MHz |
 | kvco | 150 to 700 MHz/V |
@@ -212,9 +213,10 @@ The FOM is L - 20 log10(f0 / df) + 10 log10(P / 1 mW), as in the first paper. By
 
 ## What was not run
 
-- The buffers and the regulator are not drawn, so their figures are schematic with estimated wire loads. Only the ring core is extracted, and its extraction is capacitance only.
-- No latch-up loop was simulated for the forward-biased well; the kit's FET models hold no parasitic bipolars (see the design review).
+- The buffers and the regulator are not drawn, so their figures are schematic with estimated wire loads. Only the ring core is extracted, and its sign-off extraction is capacitance only. A resistance view of the core runs outside CI; its path resistances are in the band plan and the layout note, and its ring transients were not completed on the present drawing (see the band plan).
+- No latch-up loop was simulated on the drawn core, because the extraction holds no well or substrate resistance and the kit has no lateral NPN. The layout note gives a hand estimate with a lumped deck: no corner stays latched once the trigger is removed, the loop turns on at about 9 mA of substrate current at ss_hot and 17 to 19 mA at ff_hot and ss_cold, and at ss_hot a latched state appears if the substrate resistance is about 1.26 times the estimate for the drawn distances. It is an estimate, not a test.
 - Mismatch is run at tt in CI and at ss_hot and ff_cold by `make mismatch`; the duty and skew rows are judged at tt.
+- The curves and figures of this datasheet that name commit 07799b0 (the model's fits and committed parameter sets, the mismatch plot, the phase-noise note's runs), the error budget and the mismatch runs at ss_hot and ff_cold were made on the drawing before the supply rework and not repeated on the present one. The sign-off run of b92b414 refits the model at every corner in its own run.
 - The error budget was made at tt (and its mismatch shares at ss_hot), not at every corner, and its regulator shares are differences of two 30-sample sigmas, which do not resolve them.
 - The phase noise is an estimate from `.noise` along the edge and leaves out the well bias, the buffers, the band levels and the chip's reference; the transient cross-check was run at tt and ss_cold only.
 - The model's check points lie at the code that the model's own search picks and the next slower one; codes far from the channel are compared only at the fit points, where the fit's residue is at most 1.34%.

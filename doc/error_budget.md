@@ -1,6 +1,6 @@
 # Error budget
 
-The LO's frequency, duty and skew errors come from five places: the ring core's devices, the band bank, the AC-coupled buffers, the 1.35 V regulator and the drawn wiring of the core. We split them at tt, and the mismatch shares at ss_hot too, by running each block alone, and the whole LO, at the `lo` bench's typical point (code 5, vc 0.23 V) wherever a point is fixed. Mismatch runs use 30 samples with the fixed seeds of `signoff sim`. Sigmas are sample standard deviations, and a band is mean +- 3 sigma, as the specification's rows take it.
+The LO's frequency, duty and skew errors come from five places: the ring core's devices, the band bank, the AC-coupled buffers, the 1.35 V regulator and the drawn wiring of the core. We split them at tt, and the mismatch shares at ss_hot too, by running each block alone, and the whole LO, at the `lo` bench's typical point (code 5, vc 0.23 V) wherever a point is fixed. Mismatch runs use 30 samples with the fixed seeds of `signoff sim`. Sigmas are sample standard deviations, and a band is mean +- 3 sigma, as the specification's rows take it. Every run in this note was made on the drawing before the supply rework, at its typical point. The redrawn core runs about 3.3% slower (see the band plan), and the typical point moved to code 5 at vc 0.44 V; the budget was not rerun on it.
 
 Every run below is from the working tree on top of commit 353d90a, except the whole LO's mismatch run, which is the one the mismatch note reports. "Extracted" is the core's C-only extraction with the schematic regulator and buffers, and "schematic" is the schematic core.
 
@@ -28,7 +28,7 @@ Every run below is from the working tree on top of commit 353d90a, except the wh
 | bandplan | `signoff sim signoff/cobring.toml bandplan --corner tt --samples 0 --out build/budget/bandplan_tt` | extracted | working tree |
 | model | `signoff sim signoff/cobring.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5 --out build/model_sets` | extracted | working tree |
 
-The design benches `ring_skew`, `core_typical` (`benches/core.py --point 5 0.23`) and `core_search` (`benches/core.py --point 5 0.35`) are listed in `signoff/cobring.toml` and used by no row. The runs were made from a copy of the configuration that held the same entries.
+The design benches `ring_skew`, `core_typical` and `core_search` (`benches/core.py --point 5 0.35`) are listed in `signoff/cobring.toml` and used by no row. `ring_skew` and `core_typical` now sit at vc 0.44 V, and the runs below were made at 0.23 V. The runs were made from a copy of the configuration that held the same entries.
 
 `benches/ring_skew.sp` runs the core alone on an ideal 1.35 V rail at code 5 and vc 0.23 V, loaded by `cobring_buffer` and the mixer gates as in the `core` bench, with the buffers on an ideal supply. It measures a3 and b3 at mid-rail (0.675 V) and lo_p and lo_n at vdd / 2, with the definitions of `lo`: duty is high time over period, and skew is the centre of the complement's pulse less the centre of the true side's pulse, less half a period. It reads two windows of 8 periods after 24, and goes on one window at a time until the frequency agrees within 1 MHz, every duty within 0.1 point and both skews within 0.1 deg between the windows. Its `ring_*` figures are the core's own, and its `out_*` figures are the core and buffers together without the regulator. The ss corners need `may_fail`, because a3 gives fewer edges than the first window asks for and the deck then runs on. The runs at tt were made before the deck took its `vcg_ic` parameter, whose default gives the same start.
 

@@ -29,6 +29,7 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 - **a3 and b3 on met5.** Taking a3 and b3 to the block edge on 1.6 um of met5 instead of met3 put 2.55 fF more on them (C-only extraction), because the wide met5 runs over the periphery's met4 columns. They stay on met3.
 - **Well line shorted to vss.** Moving the met3 well line to 3.2 um from the axis put its via pad onto the vc divider's vss link at 2.7 um, and LVS found the whole well net on vss. The divider and well-load links now sit at 2.1 um.
 - **Resistance-view runs time out.** One ring transient on the resistance view took more than the core bench's 900 s limit with the machine loaded, where the C-only one takes about a minute. The bench takes the limit as an option, and the resistance-view configuration (`layout/core_rc.toml`) sets two hours.
+- **Sign-off run shared with design runs.** A whole run of `.ci/run` on commit bce6ed6, made while crossing and resistance-view runs shared the machine at lower priority, stopped `channel` at ss_cold at `signoff`'s 30-minute limit (about 17 CPU-minutes a corner alone), and the spec check ended in an error. The sign-off runs are now made on a machine that runs nothing else at normal priority; the run of b92b414 passed that bench at every corner.
 
 ## Regulator
 
