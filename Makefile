@@ -6,7 +6,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,tt_lv,tt_hv,ss_cold_rc_low,ss_hot_rc_low,ff_ho
 JOBS ?= 8
 comma := ,
 
-.PHONY: setup layout lo model model-sets model-records band flow check signoff crossings mismatch startup-mismatch plots
+.PHONY: setup layout lo model model-sets model-check model-records band flow check signoff crossings mismatch startup-mismatch plots
 
 setup: build/setup.done
 
@@ -41,10 +41,17 @@ MODEL_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 model:
 	$(PYTHON) benches/model.py --probe tests/cases/model_$(CORNER).fit $(CODE) $(VC)
 
-# Fits of the five corners by the model bench, copied into tests/cases for the band bench.
+# Fits of the five corners by the model bench, copied into tests/cases. The run's model_frequency
+# row misses while the committed sets are the ones being replaced, so its verdict is not what stops
+# the copy; a corner without a fit does.
 model-sets: setup layout
-	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) -j 5 --out build/model_sets
-	$(PYTHON) benches/model.py --collect build/model_sets tests/cases
+	-signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) -j 5 --out build/model_sets
+	$(PYTHON) benches/model.py --collect build/model_sets tests/cases --corners $(subst $(eval) ,$(comma),$(MODEL_CORNERS))
+
+# The model bench on the committed sets at the five corners, and those sets against the whole LO at
+# every code at both ends of vc.
+model-check: setup layout
+	signoff sim $(CONFIG) model model_sweep --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) -j $(JOBS) --out build/model_check
 
 # Every code over the whole control range at every corner, from the model alone.
 model-records:
@@ -85,10 +92,10 @@ startup-mismatch: setup layout
 	signoff sim $(CONFIG) startup --corner tt --samples 30 -j $(JOBS) --out build/startup_mismatch
 
 # PLOTS
-# The mismatch plot reads the samples of the last sign-off run, and the model plot the fits of
-# make model-sets.
+# The mismatch plot reads the samples of the last sign-off run, and the model plot the model bench's
+# runs of make model-check.
 MISMATCH_RUN ?= build/signoff/cobring/spec/lo
-MODEL_RUNS ?= build/model_sets/spec/model
+MODEL_RUNS ?= build/model_check/spec/model
 
 plots: setup layout model-records
 	$(KLAYOUT_PYTHON) doc/plots/plot_layout.py build/gds/cobring_core.gds doc/plots/core_layout.png

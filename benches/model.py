@@ -200,6 +200,25 @@ def coverage_margin(f_vc_min_mhz, f_vc_max_mhz):
     return min(f_vc_max_mhz - CHANNEL_HIGH_MHZ, CHANNEL_LOW_MHZ - f_vc_min_mhz)
 
 
+def comparison(predictions, transistors):
+    """Errors of each parameter set against the whole LO, point by point, and each set's worst.
+
+    predictions maps a set's name to its frequencies (MHz) at the points where the whole LO ran.
+    """
+    if not transistors or any(len(freqs) != len(transistors) for freqs in predictions.values()):
+        raise ModelError("the model and the whole LO do not give one frequency at each point")
+    errors = {name: [freq_error_pct(f, f_lo) for f, f_lo in zip(freqs, transistors)]
+              for name, freqs in predictions.items()}
+    return errors, {name: worst_error(values) for name, values in errors.items()}
+
+
+def largest_error(worst):
+    """The row's figure: the largest magnitude among the sets' worst errors."""
+    if not worst:
+        raise ModelError("no parameter set compared")
+    return max(abs(error) for error in worst.values())
+
+
 def freq_error_pct(model_mhz_value, transistor_mhz):
     if transistor_mhz <= 0:
         raise ModelError("no transistor frequency to compare")
@@ -211,6 +230,35 @@ def worst_error(errors):
     if not errors:
         raise ModelError("no errors to compare")
     return max(errors, key=abs)
+
+
+# SHIPPED PARAMETER SETS
+# A chip simulation runs the model on the set that make model-sets wrote for its corner, so that set
+# is held to the whole LO at the check points and at the ends of the band, codes 0 and 15 at both
+# ends of vc. Those whole-LO runs are not fit points: the fit uses the core alone.
+
+COMMITTED = "tests/cases/model_{corner}.fit"
+EDGE_POINTS = ((0, VC_MIN), (0, VC_MAX), (CODE_MAX, VC_MAX), (CODE_MAX, VC_MIN))
+
+
+def committed_set(pattern, corner):
+    """The committed parameter set of the corner; it must exist and name that corner."""
+    path = ROOT / pattern.format(corner=corner)
+    if not path.is_file():
+        raise ModelError(f"no committed parameter set {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    named = read_fit(path)["corner"]
+    if named != corner:
+        raise ModelError(f"{path.name} is fitted at {named}, not at {corner}")
+    return path
+
+
+def sweep_points():
+    """Every code at both ends of vc, walked so that each run starts near the last one's state."""
+    points = []
+    for code in range(CODE_MAX + 1):
+        ends = (VC_MIN, VC_MAX) if code % 2 == 0 else (VC_MAX, VC_MIN)
+        points += [(code, vc) for vc in ends]
+    return points
 
 
 # CORE-ALONE DECK
@@ -491,6 +539,22 @@ def whole_lo(directory, header, netlist, ngspice, vdd, points, log):
     return [simulator.settled(code, vc, vdd).freq_mhz for code, vc in points], simulator
 
 
+def sweep(directory, header, netlist, ngspice, vdd, committed, log):
+    """The committed set against the whole LO at every code at both ends of vc; returns figure lines."""
+    points = sweep_points()
+    kept = run_model(directory, committed, points)
+    transistors, simulator = whole_lo(directory, header, netlist, ngspice, vdd, points, log)
+    errors, worst = comparison({"committed": [r["freq_mhz"] for r in kept]}, transistors)
+    lines = [("sweep_error_pct", f"{abs(worst['committed']):.3f}"), ("sweep_worst_pct", f"{worst['committed']:.3f}")]
+    for (code, vc), result, f_lo, error in zip(points, kept, transistors, errors["committed"]):
+        log(f"sweep code {code:2d} vc {vc:.2f}: whole LO {f_lo:.2f} MHz, committed set {result['freq_mhz']:.2f} MHz "
+            f"({error:+.3f}%)")
+        tag = f"c{code}_{'low' if vc == VC_MIN else 'high'}"
+        lines += [(f"{tag}_lo_mhz", f"{f_lo:.2f}"), (f"{tag}_committed_error_pct", f"{error:.3f}")]
+    lines.append(("lo_runs", f"{simulator.runs}"))
+    return lines
+
+
 def probe(fit_path, code, vc, directory):
     """The model's frequency, duty and skew at one point, in Icarus, with no simulation of transistors."""
     directory.mkdir(parents=True, exist_ok=True)
@@ -511,22 +575,100 @@ def records(fit_path, directory, vc_step=0.05):
     return lines
 
 
+def fit_and_check(directory, header, netlist, buffer, ngspice, vdd, corner, committed, t_start_ns, log):
+    """Fit at the corner on the core alone, then both the fit and the committed set against the whole LO."""
+    lines = []
+    # core alone at the fit points
+    text = run_ngspice(ngspice, directory, "fit", core_deck(header, netlist, buffer, vdd, FIT_POINTS))
+    measured = parse_points(text, FIT_POINTS)
+    stopped = [point for point, values in zip(FIT_POINTS, measured) if values is None]
+    if stopped:
+        raise ModelError(f"the core does not run at {stopped}")
+    unsettled = [(point, values["f2_hz"] - values["f1_hz"]) for point, values in zip(FIT_POINTS, measured)
+                 if values["settled"] != 1]
+    if unsettled:
+        raise ModelError(f"not settled at {unsettled}")
+    for (code, vc), values in zip(FIT_POINTS, measured):
+        log(f"fit point code {code:2d} vc {vc:.2f} f {values['f2_hz'] / 1e6:8.2f} MHz "
+            f"(windows {values['f1_hz'] / 1e6:.2f}, {values['f2_hz'] / 1e6:.2f}) duty {values['duty_p']:.4f} "
+            f"{values['duty_n']:.4f} skew {values['skew_deg']:+.3f} deg")
+    points = [(code, vc, values["f2_hz"] / 1e6) for (code, vc), values in zip(FIT_POINTS, measured)]
+    parameters, fit_worst = fit(points)
+    duty_p = sum(v["duty_p"] for v in measured) / len(measured)
+    duty_n = sum(v["duty_n"] for v in measured) / len(measured)
+    skew = sum(v["skew_deg"] for v in measured) / len(measured)
+    fit_path = directory / "cobring_vco.fit"
+    write_fit(fit_path, corner, parameters, duty_p, duty_n, skew, t_start_ns,
+              f"fitted at corner {corner} to the extracted core alone on a {RAIL_V} V rail")
+    log("fit " + " ".join(f"{name} {parameters[name]:.4f}" for name in PARAMETER_NAMES))
+    lines += [("fit_worst_pct", f"{fit_worst:.3f}"), ("t_node_ps", f"{parameters['t_node_ps']:.3f}"),
+              ("t_switch_ps", f"{parameters['t_switch_ps']:.3f}")]
+
+    # check points and the band's ends, in Icarus on the fresh fit and on the committed set,
+    # and on the whole LO
+    searched, checks = check_points(parameters)
+    compared = checks + list(EDGE_POINTS)
+    labels = [f"check{n}" for n in range(1, len(checks) + 1)] + [f"edge{n}" for n in range(1, len(EDGE_POINTS) + 1)]
+    model = run_model(directory, fit_path, compared)
+    kept = run_model(directory, committed, compared)
+    transistors, simulator = whole_lo(directory, header, netlist, ngspice, vdd, compared, log)
+    errors, worst = comparison({"fresh": [r["freq_mhz"] for r in model],
+                                "committed": [r["freq_mhz"] for r in kept]}, transistors)
+    for index, (label, (code, vc), f_lo) in enumerate(zip(labels, compared, transistors)):
+        log(f"{label} code {code} vc {vc:.4f}: whole LO {f_lo:.2f} MHz, fresh fit {model[index]['freq_mhz']:.2f} MHz "
+            f"({errors['fresh'][index]:+.3f}%), committed set {kept[index]['freq_mhz']:.2f} MHz "
+            f"({errors['committed'][index]:+.3f}%)")
+        lines += [(f"{label}_code", f"{code}"), (f"{label}_vc_v", f"{vc:.4f}"), (f"{label}_lo_mhz", f"{f_lo:.2f}"),
+                  (f"{label}_fresh_mhz", f"{model[index]['freq_mhz']:.2f}"),
+                  (f"{label}_fresh_error_pct", f"{errors['fresh'][index]:.3f}"),
+                  (f"{label}_committed_mhz", f"{kept[index]['freq_mhz']:.2f}"),
+                  (f"{label}_committed_error_pct", f"{errors['committed'][index]:.3f}")]
+    lines[:0] = [("freq_error_pct", f"{largest_error(worst):.3f}"),
+                 ("fresh_error_pct", f"{worst['fresh']:.3f}"), ("committed_error_pct", f"{worst['committed']:.3f}")]
+
+    # band search of the logic on this fit, and the cover of the code that it keeps
+    import band
+    try:
+        found = band.search(fit_path, TARGET_MHZ, directory / "band")
+    except band.BandError as error:
+        raise ModelError(f"band search: {error}") from None
+    lines += [("search_code", f"{found['code']}"), ("search_done", f"{int(found['done'])}"),
+              ("search_out_of_band", f"{int(found['out_of_band'])}"), ("search_dead", f"{int(found['dead'])}")]
+    if found["done"]:
+        low, high = run_model(directory, fit_path, [(found["code"], VC_MIN), (found["code"], VC_MAX)])
+        lines += [("search_f_vc_min_mhz", f"{low['freq_mhz']:.1f}"), ("search_f_vc_max_mhz", f"{high['freq_mhz']:.1f}"),
+                  ("search_cover_margin_mhz", f"{coverage_margin(low['freq_mhz'], high['freq_mhz']):.1f}")]
+    lines += [("model_duty_p_pct", f"{100 * model[0]['duty_p']:.2f}"),
+              ("model_duty_n_pct", f"{100 * model[0]['duty_n']:.2f}"),
+              ("model_skew_deg", f"{model[0]['skew_deg']:.3f}"),
+              ("duty_p_pct", f"{100 * duty_p:.2f}"), ("duty_n_pct", f"{100 * duty_n:.2f}"),
+              ("skew_deg", f"{skew:.3f}"), ("model_search_code", f"{searched}"),
+              ("lo_runs", f"{simulator.runs}")]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit of the oscillator model at the corner, checked against the whole LO.")
     parser.add_argument("--buffer", default="cells/cobring_buffer.spice")
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--t-start-ns", type=float, default=100.0, help="enable to running, in the model")
+    parser.add_argument("--committed", default=COMMITTED, help="the committed parameter set, {corner} standing for the corner")
+    parser.add_argument("--sweep", action="store_true",
+                        help="no fit: the committed set against the whole LO at every code at both ends of vc")
     parser.add_argument("--probe", nargs=3, metavar=("FIT", "CODE", "VC"), help="the model alone at one point")
     parser.add_argument("--records", nargs=2, metavar=("FIT", "CSV"), help="the model alone at every code and vc")
     parser.add_argument("--collect", nargs=2, metavar=("RUNS", "FOLDER"),
                         help="copy each corner's fit from a signoff sim output folder into FOLDER/model_CORNER.fit")
+    parser.add_argument("--corners", default="", help="with --collect, the corners that must each have a fit")
     options = parser.parse_args(argv)
 
     if options.collect:
         runs, folder = map(pathlib.Path, options.collect)
         fits = sorted(runs.glob("spec/model/*/cobring_vco.fit"))
-        if not fits:
-            print(f"model: no fits under {runs}", file=sys.stderr)
+        lacking = [corner for corner in options.corners.split(",") if corner and
+                   not (runs / "spec" / "model" / corner / "cobring_vco.fit").is_file()]
+        if not fits or lacking:
+            print(f"model: no fit under {runs} for {', '.join(lacking) or 'any corner'}", file=sys.stderr)
             return 1
         for path in fits:
             try:
@@ -576,67 +718,13 @@ def main(argv=None):
             log_file.write(line + "\n")
             log_file.flush()
 
-        lines = []
         try:
-            # core alone at the fit points
-            text = run_ngspice(options.ngspice, directory, "fit", core_deck(header, netlist, buffer, vdd, FIT_POINTS))
-            measured = parse_points(text, FIT_POINTS)
-            stopped = [point for point, values in zip(FIT_POINTS, measured) if values is None]
-            if stopped:
-                raise ModelError(f"the core does not run at {stopped}")
-            unsettled = [(point, values["f2_hz"] - values["f1_hz"]) for point, values in zip(FIT_POINTS, measured)
-                         if values["settled"] != 1]
-            if unsettled:
-                raise ModelError(f"not settled at {unsettled}")
-            for (code, vc), values in zip(FIT_POINTS, measured):
-                log(f"fit point code {code:2d} vc {vc:.2f} f {values['f2_hz'] / 1e6:8.2f} MHz "
-                    f"(windows {values['f1_hz'] / 1e6:.2f}, {values['f2_hz'] / 1e6:.2f}) duty {values['duty_p']:.4f} "
-                    f"{values['duty_n']:.4f} skew {values['skew_deg']:+.3f} deg")
-            points = [(code, vc, values["f2_hz"] / 1e6) for (code, vc), values in zip(FIT_POINTS, measured)]
-            parameters, fit_worst = fit(points)
-            duty_p = sum(v["duty_p"] for v in measured) / len(measured)
-            duty_n = sum(v["duty_n"] for v in measured) / len(measured)
-            skew = sum(v["skew_deg"] for v in measured) / len(measured)
-            fit_path = directory / "cobring_vco.fit"
-            write_fit(fit_path, corner, parameters, duty_p, duty_n, skew, options.t_start_ns,
-                      f"fitted at corner {corner} to the extracted core alone on a {RAIL_V} V rail")
-            log("fit " + " ".join(f"{name} {parameters[name]:.4f}" for name in PARAMETER_NAMES))
-            lines += [("fit_worst_pct", f"{fit_worst:.3f}"), ("t_node_ps", f"{parameters['t_node_ps']:.3f}"),
-                      ("t_switch_ps", f"{parameters['t_switch_ps']:.3f}")]
-
-            # check points, in Icarus and on the whole LO
-            searched, checks = check_points(parameters)
-            model = run_model(directory, fit_path, checks)
-            transistors, simulator = whole_lo(directory, header, netlist, options.ngspice, vdd, checks, log)
-            errors = []
-            for number, ((code, vc), result, f_lo) in enumerate(zip(checks, model, transistors), start=1):
-                error = freq_error_pct(result["freq_mhz"], f_lo)
-                errors.append(error)
-                log(f"check {number} code {code} vc {vc:.4f}: model {result['freq_mhz']:.2f} MHz, "
-                    f"whole LO {f_lo:.2f} MHz, error {error:+.3f}%")
-                lines += [(f"check{number}_code", f"{code}"), (f"check{number}_vc_v", f"{vc:.4f}"),
-                          (f"check{number}_model_mhz", f"{result['freq_mhz']:.2f}"),
-                          (f"check{number}_lo_mhz", f"{f_lo:.2f}"), (f"check{number}_error_pct", f"{error:.3f}")]
-            lines.insert(0, ("freq_error_pct", f"{abs(worst_error(errors)):.3f}"))
-
-            # band search of the logic on this fit, and the cover of the code that it keeps
-            import band
-            try:
-                found = band.search(fit_path, TARGET_MHZ, directory / "band")
-            except band.BandError as error:
-                raise ModelError(f"band search: {error}") from None
-            lines += [("search_code", f"{found['code']}"), ("search_done", f"{int(found['done'])}"),
-                      ("search_out_of_band", f"{int(found['out_of_band'])}"), ("search_dead", f"{int(found['dead'])}")]
-            if found["done"]:
-                low, high = run_model(directory, fit_path, [(found["code"], VC_MIN), (found["code"], VC_MAX)])
-                lines += [("search_f_vc_min_mhz", f"{low['freq_mhz']:.1f}"), ("search_f_vc_max_mhz", f"{high['freq_mhz']:.1f}"),
-                          ("search_cover_margin_mhz", f"{coverage_margin(low['freq_mhz'], high['freq_mhz']):.1f}")]
-            lines += [("model_duty_p_pct", f"{100 * model[0]['duty_p']:.2f}"),
-                      ("model_duty_n_pct", f"{100 * model[0]['duty_n']:.2f}"),
-                      ("model_skew_deg", f"{model[0]['skew_deg']:.3f}"),
-                      ("duty_p_pct", f"{100 * duty_p:.2f}"), ("duty_n_pct", f"{100 * duty_n:.2f}"),
-                      ("skew_deg", f"{skew:.3f}"), ("model_search_code", f"{searched}"),
-                      ("lo_runs", f"{simulator.runs}")]
+            committed = committed_set(options.committed, corner)
+            if options.sweep:
+                lines = sweep(directory, header, netlist, options.ngspice, vdd, committed, log)
+            else:
+                lines = fit_and_check(directory, header, netlist, buffer, options.ngspice, vdd, corner, committed,
+                                      options.t_start_ns, log)
         except TuningError as error:
             log(f"failed: {error}")
             print(f"model: {error}", file=sys.stderr)

@@ -85,7 +85,65 @@ def test_worst_error_of_nothing_fails():
         model.worst_error([])
 
 
+@pytest.mark.parametrize("order", [("fresh", "committed"), ("committed", "fresh")])
+def test_comparison_known_answer(order):
+    # the fresh set is 1.67% fast at the first point, the committed set 4.17% fast there and 2.46% slow at
+    # the second, so the committed set's worst is +4.17 and the figure 4.17 whichever set comes first
+    predictions = {"fresh": [2440.0, 2400.0], "committed": [2500.0, 2380.0]}
+    errors, worst = model.comparison({name: predictions[name] for name in order}, [2400.0, 2440.0])
+    assert errors["fresh"] == pytest.approx([1.6667, -1.6393], abs=1e-4)
+    assert errors["committed"] == pytest.approx([4.1667, -2.4590], abs=1e-4)
+    assert worst["fresh"] == pytest.approx(1.6667, abs=1e-4)
+    assert worst["committed"] == pytest.approx(4.1667, abs=1e-4)
+    assert model.largest_error(worst) == pytest.approx(4.1667, abs=1e-4)
+
+
+@pytest.mark.parametrize("worst", [{"fresh": 0.5, "committed": -3.0}, {"committed": -3.0, "fresh": 0.5}])
+def test_largest_error_takes_magnitude(worst):
+    assert model.largest_error(worst) == 3.0
+
+
+@pytest.mark.parametrize("predictions, transistors", [
+    ({"fresh": [2440.0]}, [2400.0, 2440.0]),
+    ({"fresh": [2440.0, 2400.0], "committed": [2440.0]}, [2400.0, 2440.0]),
+    ({"fresh": []}, []),
+])
+def test_comparison_needs_one_frequency_a_point(predictions, transistors):
+    with pytest.raises(ModelError, match="each point"):
+        model.comparison(predictions, transistors)
+
+
+def test_largest_error_of_nothing_fails():
+    with pytest.raises(ModelError):
+        model.largest_error({})
+
+
+def test_sweep_points_cover_every_code_at_both_ends():
+    points = model.sweep_points()
+    assert sorted(points) == sorted((code, vc) for code in range(16) for vc in (model.VC_MIN, model.VC_MAX))
+    # each code's second end is the next code's first, so the whole LO steps one code at a time
+    assert points[:4] == [(0, 0.1), (0, 1.2), (1, 1.2), (1, 0.1)]
+
+
 # PARAMETER FILES
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"])
+def test_committed_sets_name_their_corner(corner):
+    path = model.committed_set(model.COMMITTED, corner)
+    assert path.name == f"model_{corner}.fit"
+
+
+def test_committed_set_of_another_corner_fails(tmp_path):
+    path = tmp_path / "model_tt.fit"
+    model.write_fit(path, "ss_hot", KNOWN, 0.5, 0.5, 0.0, 100.0, "test")
+    with pytest.raises(ModelError, match="not at tt"):
+        model.committed_set(str(tmp_path / "model_{corner}.fit"), "tt")
+
+
+def test_missing_committed_set_fails(tmp_path):
+    with pytest.raises(ModelError, match="no committed parameter set"):
+        model.committed_set(str(tmp_path / "model_{corner}.fit"), "tt")
+
 
 def test_write_and_read_fit(tmp_path):
     path = tmp_path / "set.fit"

@@ -279,12 +279,15 @@ def fit_points(run_folder):
     return points
 
 
+COMPARED = ("check1", "check2", "edge1", "edge2", "edge3", "edge4")
+
+
 def check_points(run_folder):
-    """Model and whole-LO frequency of the model bench's check points, from its command.log."""
-    names = [f"check{number}_{name}" for number in (1, 2) for name in ("code", "vc_v", "model_mhz", "lo_mhz")]
+    """Committed set and whole LO at the model bench's check points and band ends, from its command.log."""
+    names = [f"{label}_{name}" for label in COMPARED for name in ("code", "vc_v", "committed_mhz", "lo_mhz")]
     figures = sample_figures(os.path.join(run_folder, "command.log"), names)
-    return [(int(figures[f"check{number}_code"]), figures[f"check{number}_vc_v"],
-             figures[f"check{number}_model_mhz"], figures[f"check{number}_lo_mhz"]) for number in (1, 2)]
+    return [(int(figures[f"{label}_code"]), figures[f"{label}_vc_v"], figures[f"{label}_committed_mhz"],
+             figures[f"{label}_lo_mhz"]) for label in COMPARED]
 
 
 def bandplan_points(path):
@@ -314,10 +317,10 @@ def model_tuning(records_folder, fit_folder, bandplan_log, output):
                   color="black", label="core, fit points")
         checks = check_points(run_folder)
         axis.plot([vc for _, vc, _, _ in checks], [f for _, _, _, f in checks], "^", ms=4.5, color="red",
-                  label="whole LO, check points")
+                  label="whole LO")
         check_errors = [100 * (m - f) / f for _, _, m, f in checks]
         print(f"{corner}: fit points worst {max(errors, key=abs):+.2f}%, "
-              f"check points {', '.join(f'{e:+.2f}%' for e in check_errors)}")
+              f"whole LO {', '.join(f'{e:+.2f}%' for e in check_errors)}")
 
         if bandplan_log and corner == "tt":
             band = bandplan_points(bandplan_log)
