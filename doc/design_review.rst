@@ -188,7 +188,7 @@ Cases for the drawn core
      - CI time with settled benches, the model and the faults
      - serious
      - Coarse-step settling passes, the layout and core faults in ``signoff/core.toml``, main run and fault phase timed apart
-     - Not met. The whole run of ``.ci/run`` on commit b92b414 took 81.5 minutes and 448.6 CPU-minutes on a machine shared at low priority with design runs (README). Before that, the run of commit 369e68b (idle machine) took 56.2 minutes on 8 cores and 322 CPU-minutes, with both configurations at once: ``signoff/cobring.toml`` 2119 s of main run and 1238 s of fault phase, ``signoff/core.toml`` 860 s and 4 s. The model bench, fitted in one ngspice process and checked against two whole-LO runs a corner, takes about 8 CPU-minutes a corner, and its planted fault reruns it at every corner. The README records both configurations
+     - Not met. The whole run of ``.ci/run`` on commit b92b414 took 81.5 minutes and 448.6 CPU-minutes on a machine shared at low priority with design runs (README). Before that, the run of commit 369e68b (idle machine) took 56.2 minutes on 8 cores and 322 CPU-minutes, with both configurations at once: ``signoff/cobring.toml`` 2119 s of main run and 1238 s of fault phase, ``signoff/core.toml`` 860 s and 4 s. The model bench, fitted in one ngspice process, took about 8 CPU-minutes a corner when it was checked against two whole-LO runs; it now runs six, each 0.5 to 1.8 CPU-minutes, and its planted fault reruns it at every corner. The README records both configurations
    * - P4
      - The band bench with no corners cannot see each corner's fit, and a search that clears every bit never counts code 0
      - serious
@@ -334,3 +334,8 @@ These came up in design runs while the model, the band search and the loop's cro
      - minor
      - A start level held through reset must fall before a rising level counts
      - ``band`` reset test and cases
+   * - M6
+     - Committed model sets from before the supply rework ran 3.0 to 4.4% fast; the bench judged only its fresh fit
+     - serious
+     - Bench also holds the committed set; sets refitted
+     - ``model`` (model_frequency), ``make model-check``

@@ -21,7 +21,7 @@ cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a sing
 
 ## Results
 
-The figures below are from the whole run of `.ci/run` on a clean clone of commit b92b414, which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers; signoff's own tables call such a run "schematic", because two of its three cells are. A range gives the worst and best corner of the five, and the corner named is the worst. The datasheet (`doc/datasheet.md`) has every row at every corner, the error budget and the curves.
+The figures below are from the whole run of `.ci/run` on a clean clone of commit b92b414, which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers; signoff's own tables call such a run "schematic", because two of its three cells are. A range gives the worst and best corner of the five, and the corner named is the worst. The model_frequency row is from `make model-check` on commit 705d89f, after the model's parameter sets were refitted on the present core; its bench now holds the committed sets, which chip simulations use, as well as its fresh fit. The datasheet (`doc/datasheet.md`) has every row at every corner, the error budget and the curves.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The figures below are from the whole run of `.ci/run` on a clean clone of commit
 | phase_margin | at least 55 deg, loop broken at the sense line | 67.4 to 80.6 deg by the step response; 44.9 deg at tt by double injection | ff_cold | extracted core | `loop`, cobring |
 | startup | at most 400 ns | 30.4 to 95.3 ns | ss_cold | extracted core | `startup`, cobring |
 | supply_current | at most 7 mA | 5.81 mA | tt | extracted core | `lo`, cobring |
-| model_frequency | at most 2% | 0.62 to 1.21% | ss_cold | model against the whole LO, extracted core | `model`, cobring |
+| model_frequency | at most 2% | 0.62 to 1.21% (fresh fit and committed set) | ss_cold | model against the whole LO, extracted core | `model`, `make model-check` on 705d89f |
 | phase_noise (stretch, an estimate) | at most -88 dBc/Hz | -95.3 to -96.9 dBc/Hz | tt | extracted core, `.noise` | `noise`, cobring |
 | band_bench, band_reset | 0 failures, 0 unknown outputs | 0, 0 | | logic, Icarus | `band`, cobring |
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | 0.489 ns, 0.199 ns, 0 | slow, fast | logic, ORFS on sky130hd | `flow`, cobring |
@@ -72,7 +72,7 @@ The band code must come from a search at the chip's own corner, which `rtl/band_
 | `cells/` | one subcircuit a block: `cobring_delay`, `cobring_bank`, `cobring_well`, `cobring_core` (which includes the first three), `cobring_ldo`, `cobring_buffer` and the top `cobring_lo` |
 | `layout/cobring_core.py` | the ring core's layout, drawn with klayout.db into `build/gds/cobring_core.gds` (`make layout`; the GDS is not committed) |
 | `layout/core_rc.toml`, `layout/rc_paths.py` | the core's resistance view outside CI (the core bench on an extraction with wire resistance) and the script that solves its supply and gate paths |
-| `benches/` | ngspice decks `lo`, `loop`, `startup`, `noise`, `bandplan`, `buffer`, `ldo`, the design decks `ring_skew`, `startup_wave` and `noise_transient`, and the shared fixture of the whole LO; the command benches `channel.py`, `core.py` (core-alone coverage), `model.py` (fit of the model and its check against the whole LO), `band.py` (band-search bench and reset test, with `band_tb.sv`, `band_reset_tb.sv`) and `flow.py` (the band search through ORFS); the band search and coverage arithmetic that the Python benches share, `tuning.py`; the loop post script `loop_pm.py`; the model probe `model_probe.sv`; the transient-noise driver `noise_transient.py` |
+| `benches/` | ngspice decks `lo`, `loop`, `startup`, `noise`, `bandplan`, `buffer`, `ldo`, the design decks `ring_skew`, `startup_wave` and `noise_transient`, and the shared fixture of the whole LO; the command benches `channel.py`, `core.py` (core-alone coverage), `model.py` (fit of the model, and the fresh fit and the committed parameter set against the whole LO; with `--sweep`, the committed set at every code at both ends of vc), `band.py` (band-search bench and reset test, with `band_tb.sv`, `band_reset_tb.sv`) and `flow.py` (the band search through ORFS); the band search and coverage arithmetic that the Python benches share, `tuning.py`; the loop post script `loop_pm.py`; the model probe `model_probe.sv`; the transient-noise driver `noise_transient.py` |
 | `model/cobring_vco.sv` | the timed real-number model of the LO |
 | `rtl/band_search.sv` | the band search, synthesisable SystemVerilog |
 | `flow/` | the stock ORFS flow's configuration for the band search on sky130hd, its SDC and two hooks |
@@ -90,7 +90,7 @@ make lo        # whole LO at tt on the extracted core: frequency, supply current
 make check     # tests of the measurement code
 ```
 
-`make signoff` runs `signoff run` on both configurations in `signoff/`, and `.ci/run` does what CI does: the tests, the layout, both sign-off runs and a print of `signoff/pending`. `make model CODE=5 VC=0.35 CORNER=tt` prints the model's frequency, duty and skew at a code and control voltage of your choice, `make model-records` writes every code over the control range at every corner from the model, and `make model-sets` refits the five corners and rewrites their parameter sets in `tests/cases/`. `make band` and `make flow` run the band-search bench and the flow alone. Outside CI, `make crossings` and `make mismatch` run the crossing corners and 30 mismatch samples at tt, ss_hot and ff_cold, `make startup-mismatch` the startup bench over 30 samples at tt, `make noise-transient` the transient-noise cross-check, and `make plots` redraws the plots. `signoff sim layout/core_rc.toml core_typical --corner tt` runs the core on its resistance view (about an hour a run), and `python3 layout/rc_paths.py build/extracted/cobring_core.spice` solves that extraction's supply and gate paths after `signoff extract layout/core_rc.toml cobring_core`.
+`make signoff` runs `signoff run` on both configurations in `signoff/`, and `.ci/run` does what CI does: the tests, the layout, both sign-off runs and a print of `signoff/pending`. `make model CODE=5 VC=0.35 CORNER=tt` prints the model's frequency, duty and skew at a code and control voltage of your choice, `make model-records` writes every code over the control range at every corner from the model, `make model-sets` refits the five corners and rewrites their parameter sets in `tests/cases/`, and `make model-check` runs the model bench on those sets at the five corners with `model_sweep`, which holds each set to the whole LO at every code at both ends of vc. `make band` and `make flow` run the band-search bench and the flow alone. Outside CI, `make crossings` and `make mismatch` run the crossing corners and 30 mismatch samples at tt, ss_hot and ff_cold, `make startup-mismatch` the startup bench over 30 samples at tt, `make noise-transient` the transient-noise cross-check, and `make plots` redraws the plots. `signoff sim layout/core_rc.toml core_typical --corner tt` runs the core on its resistance view (about an hour a run), and `python3 layout/rc_paths.py build/extracted/cobring_core.spice` solves that extraction's supply and gate paths after `signoff extract layout/core_rc.toml cobring_core`.
 
 ## CI time
 

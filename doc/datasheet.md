@@ -15,7 +15,7 @@ The tables split the LO's frequency, duty and skew errors among its blocks at tt
 | duty, mismatch sigma (lo_p / lo_n) | below what 30 samples resolve at the outputs (0.15 / 0.14 points at a3 and b3, removed by the duty feedback) | in the core's figure | 0.27 / 0.29 points | 0.12 / 0.03 points, by difference, not resolved | +0.3 point at a3, -0.1 point at the outputs |
 | skew, mismatch sigma | 0.60 deg at the outputs (3.52 deg at a3 and b3, passed at a slope of 0.17) | in the core's figure | 0.66 deg | 0.55 deg, by difference, not resolved | -0.55 deg at a3 and b3, -0.08 deg at the outputs |
 
-The whole LO's duty sigma is 0.29 / 0.27 points and its skew sigma 1.03 deg at tt, and 0.42 / 0.38 points and 1.54 deg at ss_hot, the worst skew corner. The buffers carry most of the skew and all of the duty error. The core's own skew at a3 and b3 is large, but the buffers pass only 0.17 of it at tt (0.24 at ss_hot), and with that transfer the shares add as a root-sum-square (0.89 against 0.87 deg measured for core and buffers at tt, 1.48 against 1.42 deg at ss_hot). The regulator's shares are differences of two 30-sample sigmas, each known to about 13%, so they are not resolved. Over the corners the core's spread is taken up by the band code. At the model bench's check points the whole LO runs from 0.4% slower to 1.8% faster than the model fitted to the core alone, which holds the regulator's share and the model's own error together (see Model).
+The whole LO's duty sigma is 0.29 / 0.27 points and its skew sigma 1.03 deg at tt, and 0.42 / 0.38 points and 1.54 deg at ss_hot, the worst skew corner. The buffers carry most of the skew and all of the duty error. The core's own skew at a3 and b3 is large, but the buffers pass only 0.17 of it at tt (0.24 at ss_hot), and with that transfer the shares add as a root-sum-square (0.89 against 0.87 deg measured for core and buffers at tt, 1.48 against 1.42 deg at ss_hot). The regulator's shares are differences of two 30-sample sigmas, each known to about 13%, so they are not resolved. Over the corners the core's spread is taken up by the band code. At the model bench's six whole-LO points the whole LO runs from 1.0% slower to 1.2% faster than the model fitted to the core alone (`make model-check` on commit 705d89f), which holds the regulator's share and the model's own error together (see Model).
 
 ## Pins
 
@@ -59,7 +59,7 @@ One window is 128 ref_clk cycles (8 us), so one count is 4 MHz of LO. Each band 
 
 ## Results
 
-Every row of the specification at every corner, from the whole run of `.ci/run` on a clean clone of commit b92b414 (`signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`), on the redrawn core with its supply straps. The table was written by `doc/results_table.py` from the run's two `spec/values.csv`. Mismatch rows are mean +- 3 sigma over 30 samples at tt, and pushing_low_supply stands in the mismatch column with its point. Two rows are not met: pushing_low_supply (33.4 MHz/V against 30) and phase_margin, whose step-response figure below is not confirmed by the double-injection cross-check (44.9 deg at tt); the README says why.
+Every row of the specification at every corner, from the whole run of `.ci/run` on a clean clone of commit b92b414 (`signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`), on the redrawn core with its supply straps. The table was written by `doc/results_table.py` from the run's two `spec/values.csv`, except the model_frequency row, which is from `make model-check` on commit 705d89f: the model bench at the five corners after the parameter sets were refitted on the present core. Mismatch rows are mean +- 3 sigma over 30 samples at tt, and pushing_low_supply stands in the mismatch column with its point. Two rows are not met: pushing_low_supply (33.4 MHz/V against 30) and phase_margin, whose step-response figure below is not confirmed by the double-injection cross-check (44.9 deg at tt); the README says why.
 
 | row | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | mismatch | view |
 |---|---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Every row of the specification at every corner, from the whole run of `.ci/run` 
 | phase_margin | deg | 71.29 | 80.63 | 75.51 | 70.59 | 67.37 |  | extracted core, schematic regulator and buffers |
 | startup | ns | 40.46 | 50.67 | 95.31 | 30.45 | 33.21 |  | extracted core, schematic regulator and buffers |
 | supply_current | mA | 5.815 |  |  |  |  |  | extracted core, schematic regulator and buffers |
-| model_frequency | % | 0.648 | 0.901 | 1.21 | 0.615 | 0.617 |  | model against whole LO (extracted core) |
+| model_frequency | % | 0.648 | 0.987 | 1.21 | 0.615 | 0.905 |  | model against whole LO (extracted core) |
 | phase_noise | dBc/Hz | -95.25 | -96.91 | -95.75 | -96.17 | -96.89 |  | extracted core, schematic regulator and buffers |
 | band_bench |  | 0 |  |  |  |  |  | logic |
 | band_reset |  | 0 |  |  |  |  |  | logic |
@@ -108,13 +108,13 @@ The band search's flow figures are the worst over its slow and fast corners: set
 
 | corner | code kept for 2440 MHz | f at vc 0.1 V (MHz) | f at vc 1.2 V (MHz) | coverage margin (MHz) |
 |---|---|---|---|---|
-| tt | 5 | 2355.8 | 2644.6 | 44.2 |
-| ss_hot | 2 | 2340.0 | 2571.8 | 60.0 |
-| ss_cold | 1 | 2285.7 | 2525.6 | 45.6 |
-| ff_hot | 14 | 2287.7 | 2557.6 | 77.6 |
-| ff_cold | 10 | 2270.7 | 2554.6 | 74.6 |
+| tt | 5 | 2283.7 | 2560.0 | 80.0 |
+| ss_hot | 1 | 2356.9 | 2565.6 | 43.1 |
+| ss_cold | 0 | 2288.3 | 2520.1 | 40.1 |
+| ff_hot | 13 | 2324.1 | 2596.3 | 75.9 |
+| ff_cold | 9 | 2291.8 | 2587.2 | 107.2 |
 
-These are model figures of the same run. On the transistors the `channel` bench, whose own search in Python keeps the nearer code at the same search voltage, tuned tt at code 6 and found code 5's range to be 2354.7 to 2663.1 MHz.
+These are model figures of the `make model-check` run of commit 705d89f, whose fresh fits are the committed parameter sets to the last digit. On the transistors the whole LO at tt runs code 5 from 2279.6 to 2577.0 MHz over vc 0.1 to 1.2 V (`model_sweep`, same run).
 
 ## Curves
 
@@ -126,7 +126,7 @@ Tuning curves of every code at the five corners, with the channel shaded (`bandp
 
 ![model against transistors](plots/model_tuning.png)
 
-The model's f(vc) of every code (lines, `make model-records`) against the 18 fit points of the extracted core alone (circles) and the two whole-LO check points (triangles) of each corner, from `make model-sets` on commit 07799b0. The fit points show the fit's residue, at most 1.34% (ss_cold), and are not an independent check. The check points are off by -0.05 and -0.23% at tt, -0.50 and -1.03% at ss_hot, -0.88 and -1.80% at ss_cold, -1.00 and -0.66% at ff_hot, and +0.23 and +0.40% at ff_cold. The crosses at tt are the `bandplan` bench's 48 points, whose lighter load puts the model up to 2.2% low against them.
+The committed parameter sets' f(vc) of every code (lines, `make model-records`) against the 18 fit points of the extracted core alone (circles) and the six whole-LO points of the model bench (triangles: the two check points and codes 0 and 15 at both ends of vc) at each corner, from `make model-check` on commit 705d89f. The fit points show the fit's residue, at most 1.28% (ss_cold), and are not an independent check. At the whole-LO points the committed set is off by -0.65 to -0.10% at tt, -0.90 to +0.99% at ss_hot, -1.21 to +0.20% at ss_cold, -0.62 to -0.17% at ff_hot and -0.90 to +0.62% at ff_cold. The crosses at tt are the `bandplan` bench's 48 points on the extracted core alone with 5 fF on a3 and b3 (`signoff sim signoff/cobring.toml bandplan --corner tt` on commit 705d89f), whose lighter load puts the model up to 2.06% low against them.
 
 ![duty and skew over 30 mismatch samples](plots/mismatch.png)
 
@@ -148,39 +148,49 @@ t_d = t_node + S (1 - t_switch / t_d),
 
 where t_node is the delay of the node's fixed capacitance and S the delay of every capacitor behind a switch: the bank bits set, the fine-tuning capacitors at vc and, while bit 3 is set, its fine segments. A switched capacitor takes only part of its charge within one stage delay, so its share falls as t_switch / t_d. The fine-tuning delay is a table over vc with knots at 0.1, 0.35 and 0.7 V and zero at 1.2 V, where the switches are off, and the segments add segment_ratio times that table. Every capacitance enters as its delay R C for one stage. The lo_p pulse is duty_p of the period, and the lo_n pulse, duty_n of it, is centred half a period plus skew_deg after it. The outputs start t_start_ns after en rises.
 
-The `model` bench fits these parameters at each corner from 18 points of the extracted core alone on a 1.35 V rail with its buffers and mixer load, all in one ngspice process, and then compares the model in Icarus with two fresh runs of the whole LO at the code that the model's own search picks for 2440 MHz and the next slower code, each at the vc that the model gives for 2440 MHz (points that the fit did not use). Duty and skew are the means over the fit points. t_start_ns is 100 ns at every corner and is not fitted (the startup row's worst is 97 ns).
+The `model` bench fits these parameters at each corner from 18 points of the extracted core alone on a 1.35 V rail with its buffers and mixer load, all in one ngspice process. It then runs in Icarus both its fresh fit and the corner's committed parameter set, the one that chip simulations use, and compares each with fresh runs of the whole LO at six points that the fit did not use: the code that the model's own search picks for 2440 MHz and the next slower code, each at the vc that the model gives for 2440 MHz, and codes 0 and 15 at vc 0.1 and 1.2 V. The model_frequency figure is the largest error of either set. Duty and skew are the means over the fit points. t_start_ns is 100 ns at every corner and is not fitted (the startup row's worst is 97 ns).
 
-The parameter sets below are those of `tests/cases/model_CORNER.fit`, which `make model-sets` wrote from the model bench's fits (working tree of commit 07799b0, the same fits as the whole sign-off run). The segment ratio is the parameter that the fit determines least well, because the bit-3 codes can trade it against t_switch, and it swings from 0 to 0.4 over the corners.
+The parameter sets below are those of `tests/cases/model_CORNER.fit`, which `make model-sets` wrote from the model bench's fits on the tree of commit 705d89f. `make model-check` on that commit refitted every corner to the same values and held each set to the whole LO:
+
+| corner | worst error at the model bench's six points | worst error over every code at vc 0.1 and 1.2 V (`model_sweep`, 32 whole-LO runs) |
+|---|---|---|
+| tt | -0.65% (code 6, vc 1.17 V) | -1.04% (code 2, vc 0.1 V) |
+| ss_hot | +0.99% (code 0, vc 0.1 V) | -1.21% (code 2, vc 1.2 V) |
+| ss_cold | -1.21% (code 1, vc 1.17 V) | -1.71% (code 2, vc 1.2 V) |
+| ff_hot | -0.62% (code 14, vc 0.67 V) | -0.98% (code 8, vc 0.1 V) |
+| ff_cold | -0.91% (code 15, vc 1.2 V) | -1.80% (code 8, vc 0.1 V) |
+
+The segment ratio is the parameter that the fit determines least well, because the bit-3 codes can trade it against t_switch, and it swings from 0 to 0.45 over the corners.
 
 | parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| t_node (ps) | 52.76 | 62.21 | 63.97 | 43.53 | 44.49 |
-| t_switch (ps) | 32.27 | 49.51 | 35.21 | 29.37 | 13.12 |
-| bit 0 (ps) | 2.97 | 3.66 | 4.33 | 1.82 | 2.30 |
-| bit 1 (ps) | 8.29 | 10.98 | 11.94 | 5.66 | 5.31 |
-| bit 2 (ps) | 18.06 | 24.31 | 26.65 | 11.90 | 11.50 |
-| bit 3 (ps) | 33.36 | 46.28 | 50.17 | 21.83 | 20.67 |
-| fine at 0.1 V (ps) | 12.04 | 18.57 | 12.97 | 9.74 | 6.59 |
-| fine at 0.35 V (ps) | 6.47 | 10.46 | 6.27 | 5.39 | 3.24 |
-| fine at 0.7 V (ps) | 1.73 | 3.40 | 1.18 | 1.66 | 0.73 |
-| segment ratio | 0.10 | 0.00 | 0.10 | 0.00 | 0.40 |
-| duty_p | 0.5021 | 0.5015 | 0.5038 | 0.5002 | 0.4943 |
-| duty_n | 0.5020 | 0.5012 | 0.5037 | 0.4999 | 0.4942 |
-| skew (deg) | -0.110 | -0.156 | -0.106 | -0.117 | -0.102 |
+| t_node (ps) | 54.49 | 64.10 | 66.13 | 44.95 | 46.05 |
+| t_switch (ps) | 32.20 | 49.71 | 34.21 | 29.08 | 12.05 |
+| bit 0 (ps) | 2.94 | 3.66 | 4.40 | 1.89 | 2.30 |
+| bit 1 (ps) | 8.33 | 10.98 | 11.82 | 5.61 | 5.26 |
+| bit 2 (ps) | 18.06 | 24.48 | 26.35 | 11.79 | 11.31 |
+| bit 3 (ps) | 33.27 | 46.43 | 49.41 | 21.50 | 20.29 |
+| fine at 0.1 V (ps) | 12.09 | 18.59 | 12.63 | 9.37 | 6.47 |
+| fine at 0.35 V (ps) | 6.48 | 10.37 | 6.03 | 5.12 | 3.15 |
+| fine at 0.7 V (ps) | 1.68 | 3.30 | 1.11 | 1.55 | 0.67 |
+| segment ratio | 0.10 | 0.00 | 0.15 | 0.05 | 0.45 |
+| duty_p | 0.5020 | 0.5014 | 0.5039 | 0.4999 | 0.4943 |
+| duty_n | 0.5019 | 0.5010 | 0.5038 | 0.4998 | 0.4943 |
+| skew (deg) | -0.089 | -0.123 | -0.087 | -0.080 | -0.081 |
 
-The model's duty and skew are its parameters, the means over the fit points of the core with its buffers on ideal rails, so in Icarus it reproduces them to 0.01 point and 0.001 deg (model bench, whole sign-off run of 07799b0). The whole LO's nominal figures at tt differ by a few hundredths of a point.
+The model's duty and skew are its parameters, the means over the fit points of the core with its buffers on ideal rails, so in Icarus it reproduces them to 0.01 point and 0.001 deg (model bench, `make model-check` on commit 705d89f). The whole LO's nominal figures at tt, from the error budget's run on the drawing before the supply rework, differ by a few hundredths of a point.
 
 | corner | model duty_p / duty_n (%) | model skew (deg) | core and buffers, fit points (%, deg) | whole LO, `lo` with no mismatch, error-budget run (%, deg) |
 |---|---|---|---|---|
-| tt | 50.21 / 50.20 | -0.111 | 50.21 / 50.20, -0.110 | 50.25 / 50.29, -0.11 |
-| ss_hot | 50.15 / 50.12 | -0.156 | 50.15 / 50.12, -0.156 | |
-| ss_cold | 50.38 / 50.37 | -0.106 | 50.38 / 50.37, -0.106 | |
-| ff_hot | 50.02 / 49.99 | -0.116 | 50.02 / 49.99, -0.117 | |
-| ff_cold | 49.43 / 49.42 | -0.102 | 49.43 / 49.42, -0.102 | |
+| tt | 50.20 / 50.19 | -0.089 | 50.20 / 50.19, -0.089 | 50.25 / 50.29, -0.11 |
+| ss_hot | 50.14 / 50.10 | -0.123 | 50.14 / 50.10, -0.123 | |
+| ss_cold | 50.39 / 50.38 | -0.087 | 50.39 / 50.38, -0.087 | |
+| ff_hot | 49.99 / 49.98 | -0.080 | 49.99 / 49.98, -0.080 | |
+| ff_cold | 49.43 / 49.43 | -0.081 | 49.43 / 49.43, -0.081 | |
 
 The model carries no mismatch. For the spread of duty and skew over samples use the error budget above.
 
-`make model CODE=5 VC=0.35 CORNER=tt` prints the model's frequency, duty and skew at one point, and `make model-records` writes every code over vc from 0.1 to 1.2 V in steps of 50 mV at every corner into `build/model_records/`. `make model-sets` runs the model bench at the five corners and writes the parameter sets into `tests/cases/model_CORNER.fit`.
+`make model CODE=5 VC=0.35 CORNER=tt` prints the model's frequency, duty and skew at one point, and `make model-records` writes every code over vc from 0.1 to 1.2 V in steps of 50 mV at every corner into `build/model_records/`. `make model-sets` runs the model bench at the five corners and writes the parameter sets into `tests/cases/model_CORNER.fit`, and `make model-check` runs the model bench and `model_sweep` on the committed sets at the five corners.
 
 ## Phase noise
 
@@ -204,7 +214,7 @@ The first paper below is the origin of cobring's delay cell. Both papers report 
 |---|---|---|---|
 | stages | 3, single delay loop | 4, single delay loop | 3, pseudo-differential, with a 4-bit bank |
 | process, supply | 0.18 um, 1.8 V | 0.18 um, 1.8 V | SKY130, 1.62 to 1.98 V (1.35 V ring rail) |
-| centre, tuning range | 2.45 GHz, 2.36 to 2.85 GHz over 0 to 1.1 V | 2.45 GHz | 2.40 to 2.48 GHz at every corner by a band code; at tt code 5 tunes 2354.7 to 2663.1 MHz over 0.1 to 1.2 V |
+| centre, tuning range | 2.45 GHz, 2.36 to 2.85 GHz over 0 to 1.1 V | 2.45 GHz | 2.40 to 2.48 GHz at every corner by a band code; at tt code 5 tunes 2279.6 to 2577.0 MHz over 0.1 to 1.2 V (`model_sweep`, `make model-check` on 705d89f) |
 | power | 6.99 mW | 2.57 mW | ring 6.16 mW from its rail; whole LO 10.4 mW from 1.8 V (5.80 mA), regulator and buffers included |
 | phase noise at 10 MHz | -112 dBc/Hz | -110 dBc/Hz (offset not stated in the text) | -95.0 dBc/Hz estimated, set by the regulator's noise; the ring's own term -120.6 dBc/Hz |
 | FOM | -151.34 dB | | -134.8 dB for the estimate, -160.5 dB for the ring's own term, against the ring bound of -165.2 dB |
@@ -216,8 +226,8 @@ The FOM is L - 20 log10(f0 / df) + 10 log10(P / 1 mW), as in the first paper. By
 - The buffers and the regulator are not drawn, so their figures are schematic with estimated wire loads. Only the ring core is extracted, and its sign-off extraction is capacitance only. A resistance view of the core runs outside CI; its path resistances are in the band plan and the layout note, and its ring transients were not completed on the present drawing (see the band plan).
 - No latch-up loop was simulated on the drawn core, because the extraction holds no well or substrate resistance and the kit has no lateral NPN. The layout note gives a hand estimate with a lumped deck: no corner stays latched once the trigger is removed, the loop turns on at about 9 mA of substrate current at ss_hot and 17 to 19 mA at ff_hot and ss_cold, and at ss_hot a latched state appears if the substrate resistance is about 1.26 times the estimate for the drawn distances. It is an estimate, not a test.
 - Mismatch is run at tt in CI and at ss_hot and ff_cold by `make mismatch`; the duty and skew rows are judged at tt.
-- The curves and figures of this datasheet that name commit 07799b0 (the model's fits and committed parameter sets, the mismatch plot, the phase-noise note's runs), the error budget and the mismatch runs at ss_hot and ff_cold were made on the drawing before the supply rework and not repeated on the present one. The sign-off run of b92b414 refits the model at every corner in its own run.
+- The curves and figures of this datasheet that name commit 07799b0 (the mismatch plot, the phase-noise note's runs), the error budget and the mismatch runs at ss_hot and ff_cold were made on the drawing before the supply rework and not repeated on the present one.
 - The error budget was made at tt (and its mismatch shares at ss_hot), not at every corner, and its regulator shares are differences of two 30-sample sigmas, which do not resolve them.
 - The phase noise is an estimate from `.noise` along the edge and leaves out the well bias, the buffers, the band levels and the chip's reference; the transient cross-check was run at tt and ss_cold only.
-- The model's check points lie at the code that the model's own search picks and the next slower one; codes far from the channel are compared only at the fit points, where the fit's residue is at most 1.34%.
+- In CI the model is compared with the whole LO at six points a corner (the two check points and codes 0 and 15 at both ends of vc). Every code at both ends of vc is compared only by `make model-check`, outside CI, and vc between the ends only at the check points and the fit points.
 - The LO draws up to 7.26 mA at ff_hot, above the 7 mA that the specification bounds at tt only.

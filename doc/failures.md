@@ -97,8 +97,10 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 - **Noise estimate that beat the ring's bound.** The noise bench held one stage at its balanced point, where its devices carry a crowbar current and not the edge current, and fed its rail ideally. Its stage term at tt sat at the bound of 7.33 kT/P for the ring's power and ss_cold read 6.8 dB below tt (noise bench, commit 353d90a). Its B-source "noiseless copies" of the rail and well also passed their nodes' noise on in `.noise`. The stage is now held at twelve points along an edge, weighted by the ring's measured impulse sensitivity, and fed by the regulator on vdd; the deck stops if the stage term beats the bound. The stage term now sits 3.2 to 6.3 dB above the bound, and the regulator's noise sets the total (see the phase-noise note).
 - **Fit points read while the tuning node still moved.** The ring's first edges kick vcg about 20 mV off 0.6 vc, and it comes back with a time constant of 12 to 20 ns, which the 1 MHz window test did not see. At tt, code 0 and vc 0.1 V read 2865.4 MHz against 2870.9 MHz once settled (model bench, design copy of its deck). Each fit point now also needs vcg's drift below 0.2 mV/ns, a drifting point starts again from a secant on the drift, and the next point starts where the last settled. The core and bandplan benches start vcg the same old way and read a few MHz low.
 - **Regulator off in the noise bench's operating point.** With a constant-current load standing for the ring, the regulator's operating point at ss_cold settled with the regulator off and its output at -0.65 V, and without a nodeset the deck's first operating point fell back to a transient solve that had not ended after 10 minutes (noise bench, design runs). The load now has a conductance, and a `.nodeset` starts the regulator's logic and pass gate on.
+- **Committed parameter sets left on the old drawing.** The five sets in `tests/cases/model_CORNER.fit`, which chip simulations run, were written from the fits of 07799b0 and not rewritten after the supply rework slowed the ring by about 3.3%. The model bench judged only its fresh fit, so model_frequency passed while the committed sets ran 3.04 (ff_hot) to 4.44% (ss_hot) fast against the whole LO at the check points and at codes 0 and 15 at both ends of vc (model bench, extracted core, `make model-sets` on the tree of 705d89f). The bench now holds the corner's committed set to the whole LO at those six points besides its fresh fit, and the sets were refitted on the present core: 0.62 to 1.21% at those points and at most 1.80% (ff_cold, code 8 at 0.1 V) over every code at both ends of vc (`make model-check` on 705d89f).
 
 ## Open
 
 - **Rail offset after the pass device was widened.** The loop bench reads vrail 1.0 to 2.6 mV above 1.35 V over the corners (0.1 to 0.2%), against about 0.7 mV before. The 800 um pass device now runs at a Vsg of 0.42 to 0.75 V. We have not confirmed the cause; the likely one is the 5T OTA's systematic offset, now that the mirror's Vsg no longer matches the pass device's, and resizing the mirror would then remove it.
 - **Buffer gates settle far apart.** The two halves of the buffer are alike, yet their duty-feedback gates settle about 0.7 V apart at tt (ga 0.56 V and gb 1.26 V in the `lo` bench's passes), and one ff_cold sample drove gb to 1.357 V. Duty and skew still hold at every corner and over the mismatch samples. The likely cause is that the two cross-coupled latches force the outputs to be complementary, so both duty loops regulate the same quantity and the common mode of the two gates is left to second-order effects. We have not confirmed it; a shared common-mode reference for the two gates would then remove it.
+- **Two whole-LO runs of one point that differ by 0.25%.** The model bench and `model_sweep` both run the whole LO at codes 0 and 15 at both ends of vc, from different starting states. Nineteen of the twenty pairs agree within 0.09%, but tt's code 0 at vc 1.2 V read 3061.54 MHz after 100 periods in the model bench and 3054.00 MHz after 40 in `model_sweep`, whose windows differed by 0.977 MHz against the 1 MHz limit (`make model-check` on 705d89f). The channel deck's settling test passes a frequency still creeping up by nearly 1 MHz a window; the likely cause is a slow state such as the tuning node, which that deck does not test for drift. It moves the model's error there by 0.25 points, inside the row's margin, and is not mended.
