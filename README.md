@@ -21,7 +21,7 @@ cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a sing
 
 ## Results
 
-The figures below are from the whole run of `.ci/run` on a clean clone of commit b92b414, which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers; signoff's own tables call such a run "schematic", because two of its three cells are. A range gives the worst and best corner of the five, and the corner named is the worst. The model_frequency row is from `make model-check` on commit 705d89f, after the model's parameter sets were refitted on the present core; its bench now holds the committed sets, which chip simulations use, as well as its fresh fit. The datasheet (`doc/datasheet.md`) has every row at every corner, the error budget and the curves.
+The figures below are from the whole run of `.ci/run` on a clean clone of commit b92b414, which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers; signoff's own tables call such a run "schematic", because two of its three cells are. A range gives the worst and best corner of the five, and the corner named is the worst. The model_frequency row is from `make model-check` on commit 705d89f, after the model's parameter sets were refitted on the present core; its bench now holds the committed sets, which chip simulations use, as well as its fresh fit. The whole run of `.ci/run` on commit 7d4e782 gave the same model_frequency figures and repeated every other figure of the datasheet's results table. The datasheet (`doc/datasheet.md`) has every row at every corner, the error budget and the curves.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The figures below are from the whole run of `.ci/run` on a clean clone of commit
 | phase_margin | at least 55 deg, loop broken at the sense line | 67.4 to 80.6 deg by the step response; 44.9 deg at tt by double injection | ff_cold | extracted core | `loop`, cobring |
 | startup | at most 400 ns | 30.4 to 95.3 ns | ss_cold | extracted core | `startup`, cobring |
 | supply_current | at most 7 mA | 5.81 mA | tt | extracted core | `lo`, cobring |
-| model_frequency | at most 2% | 0.62 to 1.21% (fresh fit and committed set) | ss_cold | model against the whole LO, extracted core | `model`, `make model-check` on 705d89f |
+| model_frequency | at most 2% | 0.62 to 1.21% (fresh fit and committed set) | ss_cold | model against the whole LO, extracted core | `model`, `make model-check` on 705d89f and CI of 7d4e782 |
 | phase_noise (stretch, an estimate) | at most -88 dBc/Hz | -95.3 to -96.9 dBc/Hz | tt | extracted core, `.noise` | `noise`, cobring |
 | band_bench, band_reset | 0 failures, 0 unknown outputs | 0, 0 | | logic, Icarus | `band`, cobring |
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | 0.489 ns, 0.199 ns, 0 | slow, fast | logic, ORFS on sky130hd | `flow`, cobring |
@@ -94,11 +94,11 @@ make check     # tests of the measurement code
 
 ## CI time
 
-The whole run of `.ci/run` on commit b92b414 took 81.5 minutes on 8 cores and 448.6 CPU-minutes (user and system time of the runs and their ngspice processes). That run shared the machine with crossing and mismatch runs at the lowest priority, so its wall time is longer than an idle machine's would be and its CPU time may be inflated too. The two configurations run at once and share the cores.
+The whole run of `.ci/run` on a clean clone of commit 7d4e782, with an empty HOME and nothing else of ours running on the machine, took 99.3 minutes on 8 cores and 532.8 CPU-minutes (user and system time of `.ci/run` and all its children). The two configurations run at once and share the cores.
 
 | configuration | main run | fault phase | whole run | CPU-minutes | verdict |
 |---|---|---|---|---|---|
-| `signoff/cobring.toml` | 3311 s | 1567 s | 81.3 min | 409.4 | OPEN |
-| `signoff/core.toml` | 1035 s | 4 s | 17.3 min | 39.0 | PASS |
+| `signoff/cobring.toml` | 3515 s | 2428 s | 99.1 min | 484.6 | OPEN |
+| `signoff/core.toml` | 1300 s | 4 s | 21.7 min | 47.9 | PASS |
 
-This is well over the aim of 30 minutes and 180 CPU-minutes, and over the 363 CPU-minutes of the run of b687bf8 before the core was redrawn. The new locked row pushing_low_supply adds a sixth `channel` run (about 13 CPU-minutes), and each `channel` corner takes 14 to 17 CPU-minutes. We did not separate the rest of the growth from the shared machine's effect. The model bench and its planted fault, the `lo` bench's 30 mismatch samples and the `channel` searches remain the bulk.
+This is well over the aim of 30 minutes and 180 CPU-minutes, and close to CI's own limit of 120 minutes on this machine; a machine with 2 cores would not finish within 120 minutes. The run of b92b414 took 81.5 minutes and 448.6 CPU-minutes on a machine shared with design runs. Of the growth, the model bench's four whole-LO runs at codes 0 and 15 take 14.7 CPU-minutes over the five corners in the main run and 13.8 in the long_divider_unit fault's run, whose fault phase ran the corners one after another and grew by 861 s. The rest of the difference was not separated. The model bench and its planted fault, the `lo` bench's 30 mismatch samples and the `channel` searches remain the bulk.

@@ -59,7 +59,7 @@ One window is 128 ref_clk cycles (8 us), so one count is 4 MHz of LO. Each band 
 
 ## Results
 
-Every row of the specification at every corner, from the whole run of `.ci/run` on a clean clone of commit b92b414 (`signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`), on the redrawn core with its supply straps. The table was written by `doc/results_table.py` from the run's two `spec/values.csv`, except the model_frequency row, which is from `make model-check` on commit 705d89f: the model bench at the five corners after the parameter sets were refitted on the present core. Mismatch rows are mean +- 3 sigma over 30 samples at tt, and pushing_low_supply stands in the mismatch column with its point. Two rows are not met: pushing_low_supply (33.4 MHz/V against 30) and phase_margin, whose step-response figure below is not confirmed by the double-injection cross-check (44.9 deg at tt); the README says why.
+Every row of the specification at every corner, from the whole run of `.ci/run` on a clean clone of commit b92b414 (`signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`), on the redrawn core with its supply straps. The table was written by `doc/results_table.py` from the run's two `spec/values.csv`, except the model_frequency row, which is from `make model-check` on commit 705d89f: the model bench at the five corners after the parameter sets were refitted on the present core. The whole run of `.ci/run` on commit 7d4e782 gave this same table, every row at every corner. Mismatch rows are mean +- 3 sigma over 30 samples at tt, and pushing_low_supply stands in the mismatch column with its point. Two rows are not met: pushing_low_supply (33.4 MHz/V against 30) and phase_margin, whose step-response figure below is not confirmed by the double-injection cross-check (44.9 deg at tt); the README says why.
 
 | row | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | mismatch | view |
 |---|---|---|---|---|---|---|---|---|
