@@ -98,6 +98,7 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 - **Fit points read while the tuning node still moved.** The ring's first edges kick vcg about 20 mV off 0.6 vc, and it comes back with a time constant of 12 to 20 ns, which the 1 MHz window test did not see. At tt, code 0 and vc 0.1 V read 2865.4 MHz against 2870.9 MHz once settled (model bench, design copy of its deck). Each fit point now also needs vcg's drift below 0.2 mV/ns, a drifting point starts again from a secant on the drift, and the next point starts where the last settled. The core and bandplan benches start vcg the same old way and read a few MHz low.
 - **Regulator off in the noise bench's operating point.** With a constant-current load standing for the ring, the regulator's operating point at ss_cold settled with the regulator off and its output at -0.65 V, and without a nodeset the deck's first operating point fell back to a transient solve that had not ended after 10 minutes (noise bench, design runs). The load now has a conductance, and a `.nodeset` starts the regulator's logic and pass gate on.
 - **Committed parameter sets left on the old drawing.** The five sets in `tests/cases/model_CORNER.fit`, which chip simulations run, were written from the fits of 07799b0 and not rewritten after the supply rework slowed the ring by about 3.3%. The model bench judged only its fresh fit, so model_frequency passed while the committed sets ran 3.04 (ff_hot) to 4.44% (ss_hot) fast against the whole LO at the check points and at codes 0 and 15 at both ends of vc (model bench, extracted core, `make model-sets` on the tree of 705d89f). The bench now holds the corner's committed set to the whole LO at those six points besides its fresh fit, and the sets were refitted on the present core: 0.62 to 1.21% at those points and at most 1.80% (ff_cold, code 8 at 0.1 V) over every code at both ends of vc (`make model-check` on 705d89f).
+- **Refit that stopped before copying.** `make model-sets` on the tree of 705d89f ran the model bench at the five corners, but signoff's exit status for the missed model_frequency row (the old committed sets, 3.04 to 4.44%) stopped make before the new fits were copied into `tests/cases/`. The copy now runs whatever the row's verdict, and fails only when a corner has no fit.
 
 ## Open
 
