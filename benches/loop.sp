@@ -1,4 +1,4 @@
-loop: ring-rail regulator step response with the ring running, for the loop's phase margin
+loop: ring-rail regulator loop gain broken at the sense line by double injection, with a step estimate
 
 * STEP TIMING
 * The LO starts cold from en at 5 ns and settles before the step.
@@ -139,9 +139,10 @@ print rail_offset_mv rail_step_mv rail_drift_mv step_ns
 wrdata loop.txt v(xdut.xldo.ramp) v(xdut.xldo.fb)
 
 * DOUBLE INJECTION AT THE OPERATING POINT
-* A cross-check only: the operating point holds the ring at its metastable point, where it draws
-* another current than when running. The first run drives the series source, the second the
-* current source, and the post script forms the loop gain from the rail voltage and the probe current.
+* The row's figure. The operating point holds the ring at its metastable point, where it draws
+* another current than when running; the ring's running load is not applied here. The first run
+* drives the series source, the second the current source, and the post script forms the loop gain
+* from the rail voltage and the probe current.
 set wr_singlescale
 set wr_vecnames
 let vdd_level = @vsup[dc]

@@ -193,10 +193,12 @@ def main(argv):
         print(f"loop_pm: {error}", file=sys.stderr)
         return 1
 
-    print(f"pm_deg = {margin:.2f}")
-    print(f"crossover_mhz = {crossover / 1e6:.3f}")
-    print(f"pm_ac_deg = {ac_pm:.2f}")
-    print(f"crossover_ac_mhz = {ac_crossover / 1e6:.3f}")
+    # The row's figure is the loop broken at the sense line by double injection. The step
+    # estimate is printed beside it under its own name and judges nothing.
+    print(f"pm_deg = {ac_pm:.2f}")
+    print(f"crossover_mhz = {ac_crossover / 1e6:.3f}")
+    print(f"pm_step_deg = {margin:.2f}")
+    print(f"crossover_step_mhz = {crossover / 1e6:.3f}")
     return 0
 
 

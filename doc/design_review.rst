@@ -39,7 +39,7 @@ Findings of the first review
      - ``.ac`` at the ring's metastable point judges the regulator at a load it never sees
      - serious
      - Phase margin from a 5 mV vref step with the ring running, by FFT of the rail
-     - ``loop`` at all five corners (phase_margin row) and ``tests/test_loop_pm.py`` on a synthetic second-order response of known margin. Phase margin 73.1 deg (ff_cold) to 82.9 deg (ss_hot), crossover 9.9 to 21.3 MHz (first cut). The double-injection ``.ac`` at the operating point is now printed beside it as a cross-check only (``pm_ac_deg``, 44.9 deg at tt, case M3).
+     - ``loop`` at all five corners (phase_margin row) and ``tests/test_loop_pm.py`` on a synthetic second-order response of known margin. Phase margin 73.1 deg (ff_cold) to 82.9 deg (ss_hot), crossover 9.9 to 21.3 MHz (first cut). The row's figure is now the double-injection ``.ac`` at the operating point, and the step figure is printed as an estimate that judges nothing (case M3).
    * - 6
      - Large rail decoupling makes the OTA slew the pass gate for about 530 ns after start-up
      - serious
@@ -320,10 +320,10 @@ These came up in design runs while the model, the band search and the loop's cro
      - Each fit point also needs the node's drift between the windows below 0.2 mV/ns, and a point that drifts starts again from a secant on the drift; the next point starts where the last one settled
      - ``tests/test_model.py`` (a ramping node never counts as settled); ``model`` at all five corners. The ``core`` and ``bandplan`` benches were not changed, so their margins carry a few MHz of this error
    * - M3
-     - The double-injection ``.ac`` gives 44.9 deg of phase margin at tt against 71.3 deg from the step response with the ring running
-     - minor
-     - None. The operating point holds the ring at its metastable point, where it draws another current and its own gain is above unity, so the ``.ac`` figure is printed beside the row's figure as a cross-check only (case 5 of the first review)
-     - ``loop@tt``: pm_deg 71.32, pm_ac_deg 44.93, crossovers 15.9 and 14.0 MHz; ``tests/test_loop_pm.py`` recovers a known loop gain from the two runs, also through ngspice's probe sources
+     - Double injection gives 44.9 deg at tt; the step estimate's 71.3 deg was judged
+     - serious
+     - Row reads the double injection; open in the pending list
+     - ``loop@tt``: pm_deg 44.90, pm_step_deg 71.29
    * - M4
      - An asynchronous reset that is low from time zero never resets the lo_div domain in simulation while lo_div has no edge, so a testbench that holds rst_n low from the start sees unknown outputs on that side
      - minor

@@ -175,9 +175,13 @@ def test_prints_figures_from_the_run_folder(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     margin, crossover = expected_margin(0.7, 30e6)
-    assert float(figures["pm_deg"]) == pytest.approx(margin, abs=2)
-    assert float(figures["crossover_mhz"]) == pytest.approx(crossover / 1e6, rel=0.03)
-    assert float(figures["pm_ac_deg"]) == pytest.approx(two_pole_margin()[0], abs=0.2)
+    ac_margin, ac_crossover = two_pole_margin()
+    # The row's figure is the double injection's; the step estimate has its own names.
+    assert float(figures["pm_deg"]) == pytest.approx(ac_margin, abs=0.2)
+    assert float(figures["crossover_mhz"]) == pytest.approx(ac_crossover / 1e6, rel=0.01)
+    assert float(figures["pm_step_deg"]) == pytest.approx(margin, abs=2)
+    assert float(figures["crossover_step_mhz"]) == pytest.approx(crossover / 1e6, rel=0.03)
+    assert abs(ac_margin - margin) > 10
 
 
 def test_command_fails_without_a_record(tmp_path):

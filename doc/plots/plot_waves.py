@@ -191,6 +191,9 @@ def injection(directory):
     return frequency, loop, margin, crossover
 
 
+MIN_MARGIN = 55  # deg, the phase_margin row's limit
+
+
 def loop_gain(directory, output):
     """Regulator loop gain from the step record and from the double injection of a `loop` run."""
     try:
@@ -204,7 +207,8 @@ def loop_gain(directory, output):
     step_top = 0.1 / loop_pm.SMOOTH
     figure, (magnitude_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     for (frequency, loop, margin, crossover), label, color, top in [
-            (step, "step response", "C0", step_top), (ac, "double injection", "C1", ac[0][-1])]:
+            (step, "step estimate, judges nothing", "C0", step_top),
+            (ac, "double injection, the row's figure", "C1", ac[0][-1])]:
         shown = frequency <= top
         frequency = frequency[shown]
         loop = loop[shown]
@@ -223,6 +227,8 @@ def loop_gain(directory, output):
     magnitude_axis.legend(loc="lower left", fontsize=7)
     magnitude_axis.grid(alpha=0.3, which="both")
     phase_axis.axhline(-180, color="black", lw=0.8)
+    phase_axis.axhline(MIN_MARGIN - 180, color="red", lw=0.8, ls=":", label=f"{MIN_MARGIN} deg margin, the row's limit")
+    phase_axis.legend(loc="lower left", fontsize=7)
     phase_axis.set_ylabel("phase of T (deg)")
     phase_axis.set_xlabel("frequency (Hz)")
     phase_axis.grid(alpha=0.3, which="both")

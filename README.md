@@ -35,7 +35,7 @@ The figures below are from the whole run of `.ci/run` on a clean clone of commit
 | skew | -8 to 8 deg, mean +- 3 sigma | -2.76 to 2.47 deg | tt, 30 samples | extracted core | `lo`, cobring |
 | duty_p | 46 to 54%, mean +- 3 sigma | 49.42 to 51.20% | tt, 30 samples | extracted core | `lo`, cobring |
 | duty_n | 46 to 54%, mean +- 3 sigma | 49.51 to 51.13% | tt, 30 samples | extracted core | `lo`, cobring |
-| phase_margin | at least 55 deg, loop broken at the sense line | 67.4 to 80.6 deg by the step response; 44.9 deg at tt by double injection | ff_cold | extracted core | `loop`, cobring |
+| phase_margin | at least 55 deg, loop broken at the sense line | fails: 44.9 deg at tt, loop broken at the sense line by double injection (loop bench `.ac`); 17.6 to 56.3 deg over the corners, met only at ff_hot | ss_cold | extracted core | `loop`, cobring, CI of @CI@ |
 | startup | at most 400 ns | 30.4 to 95.3 ns | ss_cold | extracted core | `startup`, cobring |
 | supply_current | at most 7 mA | 5.81 mA | tt | extracted core | `lo`, cobring |
 | model_frequency | at most 2% | 0.62 to 1.21% (fresh fit and committed set) | ss_cold | model against the whole LO, extracted core | `model`, `make model-check` on 705d89f and CI of 7d4e782 |
@@ -44,7 +44,7 @@ The figures below are from the whole run of `.ci/run` on a clean clone of commit
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | 0.489 ns, 0.199 ns, 0 | slow, fast | logic, ORFS on sky130hd | `flow`, cobring |
 | DRC, LVS, extraction of the core | zero errors, match, C only | pass | | layout | core |
 
-Two rows are not met. pushing_low_supply, the crossing of ff, 85 C and 1.62 V that the crossing runs found, reads 33.4 MHz/V because the regulator has too little headroom there; it stands open in `signoff/pending`. phase_margin's figure comes from the step response with the ring running, but the loop bench's double-injection `.ac` at the operating point gives 44.9 deg at tt, and the row now names the loop broken at the sense line. The two methods disagree, so the row is not met until the loop bench measures the margin by injection with the ring's running load. signoff judges the step figure, so it reads the row as met. Every other row is met at every corner. The ring reaches ss_cold because the delay cells' n-well is forward-biased by a diode-connected lvt PMOS, whose Vsg follows the PMOS threshold (`doc/band_plan.md`). The core's supply straps and tie strips cost it about 3.3% of speed on the C-only view, and ss_cold now needs code 0 (`doc/failures.md`). The phase-noise estimate is set by the regulator's noise on the rail (`doc/phase_noise.md`). Start-up also prints the rail overshoot (0.42 to 1.39% against a design target of 3%) and the time after enable from which the LO stays within 1% of its final frequency (72 to 154 ns), at code 6 and vc 0.44 V.
+Two rows are not met, and both stand open in `signoff/pending`. pushing_low_supply, the crossing of ff, 85 C and 1.62 V that the crossing runs found, reads 33.4 MHz/V because the regulator has too little headroom there. phase_margin fails: 44.9 deg at tt, loop broken at the sense line by double injection (loop bench `.ac`), and 52.1, 17.6, 56.3 and 36.6 deg at ss_hot, ss_cold, ff_hot and ff_cold (CI of @CI@). The injection is made at the operating point, with neither the running ring nor its running load that the row also names. The loop bench also prints a step estimate with the ring running (67.4 to 80.6 deg, `pm_step_deg`), which judges nothing. Every other row is met at every corner. The ring reaches ss_cold because the delay cells' n-well is forward-biased by a diode-connected lvt PMOS, whose Vsg follows the PMOS threshold (`doc/band_plan.md`). The core's supply straps and tie strips cost it about 3.3% of speed on the C-only view, and ss_cold now needs code 0 (`doc/failures.md`). The phase-noise estimate is set by the regulator's noise on the rail (`doc/phase_noise.md`). Start-up also prints the rail overshoot (0.42 to 1.39% against a design target of 3%) and the time after enable from which the LO stays within 1% of its final frequency (72 to 154 ns), at code 6 and vc 0.44 V.
 
 ![the drawn ring core: delay cells along the axis, each node's bank above and below, band-level inverters with the well-bias diode at their end, and the vc divider with the well-bias resistor on the right](doc/plots/core_layout.png)
 
@@ -63,7 +63,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. In that run
 | band[3:0] | in | CMOS, vdd | higher code adds capacitance and lowers the frequency |
 | lo_p, lo_n | out | rail to rail | each drives two nfet_01v8 gates of 10/0.15 um |
 
-The band code must come from a search at the chip's own corner, which `rtl/band_search.sv` makes with vc held at 0.35 V (its ports and timing are in the datasheet). `doc/band_plan.md` has the bank's steps and coverage on the drawn core, and the `lo` bench's typical point is code 5 with vc at 0.44 V, where the LO ran at 2442 MHz at tt in the sign-off run of b92b414 (extracted core). That point came from `signoff sim signoff/cobring.toml lo --corner tt --samples 0` on the redrawn core, which started from the previous point (vc 0.23 V, 2351.4 MHz there) and tuned itself to vc 0.457 V.
+The band code must come from a search at the chip's own corner, which `rtl/band_search.sv` makes with vc held at 0.35 V (its ports and timing are in the datasheet). The code is valid near the temperature of its search, so the search is repeated whenever the temperature may have changed since the last one. `doc/band_plan.md` has the bank's steps and coverage on the drawn core, and the `lo` bench's typical point is code 5 with vc at 0.44 V, where the LO ran at 2442 MHz at tt in the sign-off run of b92b414 (extracted core). That point came from `signoff sim signoff/cobring.toml lo --corner tt --samples 0` on the redrawn core, which started from the previous point (vc 0.23 V, 2351.4 MHz there) and tuned itself to vc 0.457 V.
 
 ## Files
 

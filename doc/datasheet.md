@@ -45,7 +45,7 @@ The band search (`rtl/band_search.sv`) sits in the PLL's logic.
 | dead | out | 1 | no lo_div edge for 64 ref_clk cycles during the search |
 | count | out | 16 | count at the kept code, valid with done |
 
-One window is 128 ref_clk cycles (8 us), so one count is 4 MHz of LO. Each band change is followed by 16 cycles of settling. A search takes six windows (four bits, the final code and the next higher one), about 54 us. The lo_div count crosses into ref_clk as a Gray code through a two-flop synchroniser.
+One window is 128 ref_clk cycles (8 us), so one count is 4 MHz of LO. Each band change is followed by 16 cycles of settling. A search takes six windows (four bits, the final code and the next higher one), about 54 us. The code is valid near the temperature of its search, so the search is repeated whenever the temperature may have changed since the last one. The lo_div count crosses into ref_clk as a Gray code through a two-flop synchroniser.
 
 ## Operating conditions
 
@@ -138,7 +138,7 @@ Rail and run signal, ring outputs and mixer gates from a cold enable at 5 ns, at
 
 ![regulator loop gain](plots/loop_gain.png)
 
-The regulator's loop gain at tt with code 6 and vc 0.44 V from one `loop` run: the step-response estimate with the ring running (15.9 MHz, 71.3 deg, the row's figure) and the double-injection `.ac` at the operating point (14.0 MHz, 44.9 deg). The operating point holds the ring at its metastable point, so the second is a cross-check only. The step estimate is drawn to 100 MHz, above which its smoothing leaves noise.
+The regulator's loop gain at tt with code 6 and vc 0.44 V from one `loop` run (`signoff sim signoff/cobring.toml loop --corner tt` on commit cd054b6, drawn by `doc/plots/plot_waves.py --loop`). phase_margin fails: 44.9 deg at 14.0 MHz, loop broken at the sense line by double injection (loop bench `.ac`, at the operating point), against the row's 55 deg (dotted). The step response with the ring running gives a step estimate (15.9 MHz, 71.3 deg) that judges nothing; it is drawn to 100 MHz, above which its smoothing leaves noise.
 
 ## Model
 

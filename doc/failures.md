@@ -83,6 +83,8 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 
 - **Regulator fault that stops its bench.** The planted fault that shrinks the regulator's feed-forward capacitor to 4 x 4 um dropped the phase margin at ff_cold to 52.0 deg, but at ss_cold the rail still moved 0.31 mV before the step and the loop bench could not measure, so the fault did not count (whole CI run of d30426f). The loop bench now moves its step 200 ns later, up to twice, while the rail still moves, and with the fault ss_cold then measures 57.3 deg at a step of 480 ns while ff_cold fails at 52.0 deg (loop bench, design runs of the faulted copy). In the next whole CI run (commit 7340fa4) the fault counted (faults 1 of 1).
 
+- **Phase margin judged by a step estimate.** The phase_margin row names the loop broken at the sense line by double injection, but the figure it read, the loop bench's pm_deg, came from the closed-loop response to a 5 mV reference step with the ring running, recast as T = H / (1 - H). That estimate read 67.4 to 80.6 deg and passed at every corner (whole CI run of 7d4e782), while the double injection at the operating point, printed beside it, read 44.9 deg at tt (loop bench, extracted core, run of cd054b6). The two methods disagreed, and the row was taken as met on the one it does not name. pm_deg is now the double injection, the step estimate is printed as pm_step_deg and judges nothing, and the row stands open in `signoff/pending`. The phase-margin figures in the notes above are step estimates.
+
 - **Buffer-gate passes that cycle.** At ss_hot, 4 of 30 `lo` samples (12, 15, 16 and 21) ran all eight settling passes at every point, 74 simulations against 20 for the others. The buffer gate's drift over a 6.5 ns pass is not monotonic in its start value there, so the secant's slope came out positive and the start stepped back and forth by the 0.1 V limit (0.705, 0.805, 0.905 V with the drift negative at each). The measured runs still settled and gave figures, so only time was lost. A secant slope of the wrong sign now falls back to a plain step along the drift, and the ss_hot samples take 20 to 22 simulations (`make mismatch`, commit 0267f7f).
 
 - **Rail sagging in lo's first pass.** With the well-biased core, `lo` at ss_cold_rc_low stopped with "the ring runs too slowly for a settling pass" (crossing run of commit b4715da). Its first pass starts the pass gate at a guessed Vsg of 0.6 V, the faster ring's current at its typical point pulled the rail to about 1.02 V within 5 ns, and a3 no longer crossed mid-rail cleanly. At ff_hot the same guess put the rail 0.24 V high. A pass whose rail ends more than 50 mV off now only moves the gate by half that error and starts the next pass, and `lo` tunes into the channel at ss_cold, ss_cold_rc_low and ff_hot. Starting with the long pass instead did not help, because 40 ns from that guess left the rail far from 1.35 V and the passes then held it there.
@@ -105,3 +107,4 @@ Each note gives what failed, the cause and the fix. Runs are ngspice simulations
 - **Rail offset after the pass device was widened.** The loop bench reads vrail 1.0 to 2.6 mV above 1.35 V over the corners (0.1 to 0.2%), against about 0.7 mV before. The 800 um pass device now runs at a Vsg of 0.42 to 0.75 V. We have not confirmed the cause; the likely one is the 5T OTA's systematic offset, now that the mirror's Vsg no longer matches the pass device's, and resizing the mirror would then remove it.
 - **Buffer gates settle far apart.** The two halves of the buffer are alike, yet their duty-feedback gates settle about 0.7 V apart at tt (ga 0.56 V and gb 1.26 V in the `lo` bench's passes), and one ff_cold sample drove gb to 1.357 V. Duty and skew still hold at every corner and over the mismatch samples. The likely cause is that the two cross-coupled latches force the outputs to be complementary, so both duty loops regulate the same quantity and the common mode of the two gates is left to second-order effects. We have not confirmed it; a shared common-mode reference for the two gates would then remove it.
 - **Two whole-LO runs of one point that differ by 0.25%.** The model bench and `model_sweep` both run the whole LO at codes 0 and 15 at both ends of vc, from different starting states. Nineteen of the twenty pairs agree within 0.09%, but tt's code 0 at vc 1.2 V read 3061.54 MHz after 100 periods in the model bench and 3054.00 MHz after 40 in `model_sweep`, whose windows differed by 0.977 MHz against the 1 MHz limit (`make model-check` on 705d89f). The channel deck's settling test passes a frequency still creeping up by nearly 1 MHz a window; the likely cause is a slow state such as the tuning node, which that deck does not test for drift. It moves the model's error there by 0.25 points, inside the row's margin, and is not mended.
+- **Regulator phase margin below 55 deg.** With the loop broken at the sense line by double injection at the operating point, the margin is 44.9 deg at tt, and the row fails (loop bench, extracted core, run of cd054b6). Not mended: the compensation has not been redesigned for it, and the bench applies neither the running ring nor its running load, which the row also names.
