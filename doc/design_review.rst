@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first cut, a second review of the plan raised five more cases, a review of the first cut raised the findings of the next two tables, and two reviews of the forward well bias raised those of the fifth. The sixth holds the cases of the drawn core's wiring. The last table holds cases found while the model, the band search and the loop's cross-check were built. Each row keeps the failing case, the fix, and the run or test that now covers it. Figures in the first two tables are from schematic simulations of the first cut in ngspice through ``signoff sim`` or ``signoff run``. Figures in the last three tables name their view: the drawn ring core is extracted (C only) and simulated with the schematic regulator and buffers. Runs are named as ``BENCH@CORNER``.
+The plan was reviewed before the first cut, a second review of the plan raised five more cases, a review of the first cut raised the findings of the next two tables, and two reviews of the forward well bias raised those of the fifth. The sixth holds the cases of the drawn core's wiring. The last table holds cases found while the model, the band search and the loop's double injection were built. Each row keeps the failing case, the fix, and the run or test that now covers it. Figures in the first two tables are from schematic simulations of the first cut in ngspice through ``signoff sim`` or ``signoff run``. Figures in the last three tables name their view: the drawn ring core is extracted (C only) and simulated with the schematic regulator and buffers. Runs are named as ``BENCH@CORNER``.
 
 Findings of the first review
 ----------------------------
@@ -183,12 +183,12 @@ Cases for the drawn core
      - A planted circuit fault that stops the LO makes the bench exit, and a crash is no catch
      - serious
      - Faults move a figure while the bench completes; benches print a failing figure for a failure they can measure
-     - ``long_divider_unit`` makes the regulator's top divider unit 10% long, which raises the rail by 43 to 45 mV (design run at tt), and the model's error goes to 6.77 to 9.76% over the corners with the bench completing, against 0.62 to 1.21% without it (whole run of 7d4e782). ``narrow_bank_switch`` moved the ``core`` margin at ff_hot from 97.8 to -453.3 MHz and counted; it was retired once the model fault came, to keep four planted faults (two in circuits, one in the layout, one in the logic). ``small_bank_unit`` fails LVS. ``small_feedforward_cap`` in ``signoff/cobring.toml`` drops the loop's phase margin at ff_cold from 67.4 to 52.7 deg and counts (fault phase of 07799b0); in an earlier whole run it did not, because at ss_cold the faulted rail had not settled by the step and the bench could not measure, and the loop bench now moves its step later until the rail has settled. ``core`` prints 0 MHz for a dead ring (``tests/test_core.py``), and ``lo`` printed 2079 MHz at ss_cold where the channel is out of reach
+     - ``long_divider_unit`` makes the regulator's top divider unit 10% long, which raises the rail by 43 to 45 mV (design run at tt), and the model's error goes to 6.77 to 9.76% over the corners with the bench completing, against 0.62 to 1.21% without it (whole run of 7d4e782). ``narrow_bank_switch`` moved the ``core`` margin at ff_hot from 97.8 to -453.3 MHz and counted; it was retired once the model fault came, to keep four planted faults (two in circuits, one in the layout, one in the logic). ``small_bank_unit`` fails LVS. ``small_feedforward_cap`` in ``signoff/cobring.toml`` lowers the double-injection margin at tt from 44.9 to 34.3 deg with the bench completing, but phase_margin fails without it, so it catches nothing and stands in the pending list (case M3). The loop bench moves its step later until the rail has settled, so a faulted slow corner still measures. ``core`` prints 0 MHz for a dead ring (``tests/test_core.py``), and ``lo`` printed 2079 MHz at ss_cold where the channel is out of reach
    * - P3
      - CI time with settled benches, the model and the faults
      - serious
      - Coarse-step settling passes, the layout and core faults in ``signoff/core.toml``, main run and fault phase timed apart
-     - Not met. The whole run of ``.ci/run`` on commit 7d4e782 took 99.3 minutes and 532.8 CPU-minutes on an otherwise idle machine (README), and that of b92b414 81.5 minutes and 448.6 CPU-minutes on a machine shared at low priority with design runs. Before that, the run of commit 369e68b (idle machine) took 56.2 minutes on 8 cores and 322 CPU-minutes, with both configurations at once: ``signoff/cobring.toml`` 2119 s of main run and 1238 s of fault phase, ``signoff/core.toml`` 860 s and 4 s. The model bench, fitted in one ngspice process, took about 8 CPU-minutes a corner when it was checked against two whole-LO runs; it now runs six, each 0.5 to 1.8 CPU-minutes, and its planted fault reruns it at every corner. The README records both configurations
+     - Not met. The whole run of ``.ci/run`` on commit 481a94c took 108.5 minutes and 601.6 CPU-minutes on an otherwise idle machine (README), that of 7d4e782 99.3 minutes and 532.8 CPU-minutes with the same simulations, and that of b92b414 81.5 minutes and 448.6 CPU-minutes on a machine shared at low priority with design runs. Before that, the run of commit 369e68b (idle machine) took 56.2 minutes on 8 cores and 322 CPU-minutes, with both configurations at once: ``signoff/cobring.toml`` 2119 s of main run and 1238 s of fault phase, ``signoff/core.toml`` 860 s and 4 s. The model bench, fitted in one ngspice process, took about 8 CPU-minutes a corner when it was checked against two whole-LO runs; it now runs six, each 0.5 to 1.8 CPU-minutes, and its planted fault reruns it at every corner. The README records both configurations
    * - P4
      - The band bench with no corners cannot see each corner's fit, and a search that clears every bit never counts code 0
      - serious
@@ -298,7 +298,7 @@ A reading of the layout script and one resistance extraction of the drawn core r
 Cases found while building the model and the logic
 --------------------------------------------------
 
-These came up in design runs while the model, the band search and the loop's cross-check were built, not from a review of a plan. Runs are named as above. Design runs of the model bench were made with ``make model-sets`` (all five corners at once) on the working tree.
+These came up in design runs while the model, the band search and the loop's double injection were built, not from a review of a plan. Runs are named as above. Design runs of the model bench were made with ``make model-sets`` (all five corners at once) on the working tree.
 
 .. list-table::
    :header-rows: 1

@@ -21,7 +21,7 @@ cobring is a 2.45 GHz local oscillator for SKY130. It drives the gates of a sing
 
 ## Results
 
-The figures below are from the whole run of `.ci/run` on a clean clone of commit b92b414, which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers; signoff's own tables call such a run "schematic", because two of its three cells are. A range gives the worst and best corner of the five, and the corner named is the worst. The model_frequency row is from `make model-check` on commit 705d89f, after the model's parameter sets were refitted on the present core; its bench now holds the committed sets, which chip simulations use, as well as its fresh fit. The whole run of `.ci/run` on commit 7d4e782 gave the same model_frequency figures and repeated every other figure of the datasheet's results table. The datasheet (`doc/datasheet.md`) has every row at every corner, the error budget and the curves.
+The figures below are from the whole run of `.ci/run` on a clean clone of commit 481a94c, which runs `signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`. The ring core is simulated as its C-only extraction (view "extracted") with the schematic regulator and buffers; signoff's own tables call such a run "schematic", because two of its three cells are. A range gives the worst and best corner of the five, and the corner named is the worst. The model bench holds the committed parameter sets, which chip simulations use, as well as its fresh fit, and `make model-check` on commit 705d89f gave the same model_frequency figures. Every figure but phase_margin's equals that of the whole runs of commits b92b414 and 7d4e782, made before the row read the double injection. The datasheet (`doc/datasheet.md`) has every row at every corner, the error budget and the curves.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
@@ -35,22 +35,22 @@ The figures below are from the whole run of `.ci/run` on a clean clone of commit
 | skew | -8 to 8 deg, mean +- 3 sigma | -2.76 to 2.47 deg | tt, 30 samples | extracted core | `lo`, cobring |
 | duty_p | 46 to 54%, mean +- 3 sigma | 49.42 to 51.20% | tt, 30 samples | extracted core | `lo`, cobring |
 | duty_n | 46 to 54%, mean +- 3 sigma | 49.51 to 51.13% | tt, 30 samples | extracted core | `lo`, cobring |
-| phase_margin | at least 55 deg, loop broken at the sense line | fails: 44.9 deg at tt, loop broken at the sense line by double injection (loop bench `.ac`); 17.6 to 56.3 deg over the corners, met only at ff_hot | ss_cold | extracted core | `loop`, cobring, CI of @CI@ |
+| phase_margin | at least 55 deg, loop broken at the sense line | fails: 44.9 deg at tt, loop broken at the sense line by double injection (loop bench `.ac`); 17.6 to 56.3 deg over the corners, met only at ff_hot | ss_cold | extracted core | `loop`, cobring |
 | startup | at most 400 ns | 30.4 to 95.3 ns | ss_cold | extracted core | `startup`, cobring |
 | supply_current | at most 7 mA | 5.81 mA | tt | extracted core | `lo`, cobring |
-| model_frequency | at most 2% | 0.62 to 1.21% (fresh fit and committed set) | ss_cold | model against the whole LO, extracted core | `model`, `make model-check` on 705d89f and CI of 7d4e782 |
+| model_frequency | at most 2% | 0.62 to 1.21% (fresh fit and committed set) | ss_cold | model against the whole LO, extracted core | `model`, cobring |
 | phase_noise (stretch, an estimate) | at most -88 dBc/Hz | -95.3 to -96.9 dBc/Hz | tt | extracted core, `.noise` | `noise`, cobring |
 | band_bench, band_reset | 0 failures, 0 unknown outputs | 0, 0 | | logic, Icarus | `band`, cobring |
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | 0.489 ns, 0.199 ns, 0 | slow, fast | logic, ORFS on sky130hd | `flow`, cobring |
 | DRC, LVS, extraction of the core | zero errors, match, C only | pass | | layout | core |
 
-Two rows are not met, and both stand open in `signoff/pending`. pushing_low_supply, the crossing of ff, 85 C and 1.62 V that the crossing runs found, reads 33.4 MHz/V because the regulator has too little headroom there. phase_margin fails: 44.9 deg at tt, loop broken at the sense line by double injection (loop bench `.ac`), and 52.1, 17.6, 56.3 and 36.6 deg at ss_hot, ss_cold, ff_hot and ff_cold (CI of @CI@). The injection is made at the operating point, with neither the running ring nor its running load that the row also names. The loop bench also prints a step estimate with the ring running (67.4 to 80.6 deg, `pm_step_deg`), which judges nothing. Every other row is met at every corner. The ring reaches ss_cold because the delay cells' n-well is forward-biased by a diode-connected lvt PMOS, whose Vsg follows the PMOS threshold (`doc/band_plan.md`). The core's supply straps and tie strips cost it about 3.3% of speed on the C-only view, and ss_cold now needs code 0 (`doc/failures.md`). The phase-noise estimate is set by the regulator's noise on the rail (`doc/phase_noise.md`). Start-up also prints the rail overshoot (0.42 to 1.39% against a design target of 3%) and the time after enable from which the LO stays within 1% of its final frequency (72 to 154 ns), at code 6 and vc 0.44 V.
+Two rows are not met, and both stand open in `signoff/pending`. pushing_low_supply, the crossing of ff, 85 C and 1.62 V that the crossing runs found, reads 33.4 MHz/V because the regulator has too little headroom there. phase_margin fails: 44.9 deg at tt, loop broken at the sense line by double injection (loop bench `.ac`), and 52.1, 17.6, 56.3 and 36.6 deg at ss_hot, ss_cold, ff_hot and ff_cold (CI of 481a94c). The injection is made at the operating point, with neither the running ring nor its running load that the row also names. The loop bench also prints a step estimate with the ring running (67.4 to 80.6 deg, `pm_step_deg`), which judges nothing. Every other row is met at every corner. The ring reaches ss_cold because the delay cells' n-well is forward-biased by a diode-connected lvt PMOS, whose Vsg follows the PMOS threshold (`doc/band_plan.md`). The core's supply straps and tie strips cost it about 3.3% of speed on the C-only view, and ss_cold now needs code 0 (`doc/failures.md`). The phase-noise estimate is set by the regulator's noise on the rail (`doc/phase_noise.md`). Start-up also prints the rail overshoot (0.42 to 1.39% against a design target of 3%) and the time after enable from which the LO stays within 1% of its final frequency (72 to 154 ns), at code 6 and vc 0.44 V.
 
 ![the drawn ring core: delay cells along the axis, each node's bank above and below, band-level inverters with the well-bias diode at their end, and the vc divider with the well-bias resistor on the right](doc/plots/core_layout.png)
 
 `doc/crossings.md` and `doc/mismatch.md` hold the runs outside CI: the whole LO and each block alone at the eight crossing corners, and 30 mismatch samples at tt, ss_hot and ff_cold (the mismatch runs were made on the drawing before the supply rework). On the redrawn core `lo`, `startup` and `channel` tune, start and cover at every crossing, and pushing at ff with 1.62 V is the one row missed. The crossings also found three things that no row of the specification covers: the regulator leaks about 165 uA when off at hot ff, the buffers put up to 2.07 V on the mixer gates at 1.98 V, and the LO draws up to 6.93 mA at ff_hot_rc_high (the 7 mA row applies at tt). The resistance view of the core, outside CI, is in the band plan and the layout note: the supply now drops about 16 mV to every cell, but the gates still hang from bars contacted at one end, and ring transients on that view were not completed.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/cobring.toml` in SIGNOFF OPEN, with pushing_low_supply its one open item, so the whole LO is not signed off. Four planted faults are caught: a bank unit drawn small (LVS, core), the regulator's feed-forward capacitor shrunk (phase_margin), a regulator divider unit 10% long (model_frequency) and the band search's nearer-code comparison reversed (band_bench).
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/cobring.toml` in SIGNOFF OPEN, with pushing_low_supply, phase_margin and the fault small_feedforward_cap its open items, so the whole LO is not signed off. Three planted faults are caught: a bank unit drawn small (LVS, core), a regulator divider unit 10% long (model_frequency) and the band search's nearer-code comparison reversed (band_bench). The fourth, the regulator's feed-forward capacitor shrunk, lowers the phase margin (34.3 deg at tt against 44.9) but can catch nothing while phase_margin fails without it, so it stands in `signoff/pending`.
 
 ## Use
 
@@ -94,11 +94,11 @@ make check     # tests of the measurement code
 
 ## CI time
 
-The whole run of `.ci/run` on a clean clone of commit 7d4e782, with an empty HOME and nothing else of ours running on the machine, took 99.3 minutes on 8 cores and 532.8 CPU-minutes (user and system time of `.ci/run` and all its children). The two configurations run at once and share the cores.
+The whole run of `.ci/run` on a clean clone of commit 481a94c, with an empty HOME and nothing else of ours running on the machine, took 108.5 minutes on 8 cores and 601.6 CPU-minutes (user and system time of `.ci/run` and all its children). The two configurations run at once and share the cores.
 
 | configuration | main run | fault phase | whole run | CPU-minutes | verdict |
 |---|---|---|---|---|---|
-| `signoff/cobring.toml` | 3515 s | 2428 s | 99.1 min | 484.6 | OPEN |
-| `signoff/core.toml` | 1300 s | 4 s | 21.7 min | 47.9 | PASS |
+| `signoff/cobring.toml` | 4003 s | 2484 s | 108.1 min | 548.5 | OPEN |
+| `signoff/core.toml` | 1483 s | 6 s | 24.8 min | 52.7 | PASS |
 
-This is well over the aim of 30 minutes and 180 CPU-minutes, and close to CI's own limit of 120 minutes on this machine; a machine with 2 cores would not finish within 120 minutes. The run of b92b414 took 81.5 minutes and 448.6 CPU-minutes on a machine shared with design runs. Of the growth, the model bench's four whole-LO runs at codes 0 and 15 take 14.7 CPU-minutes over the five corners in the main run and 13.8 in the long_divider_unit fault's run, whose fault phase ran the corners one after another and grew by 861 s. The rest of the difference was not separated. The model bench and its planted fault, the `lo` bench's 30 mismatch samples and the `channel` searches remain the bulk.
+This is well over the aim of 30 minutes and 180 CPU-minutes, and close to CI's own limit of 120 minutes on this machine; a machine with 2 cores would not finish within 120 minutes. The run of 7d4e782, with the same simulations, took 99.3 minutes and 532.8 CPU-minutes (main run of `signoff/cobring.toml` 3515 s); the change since then only renames the loop bench's printed figures, and the 9-minute difference was not traced. The model bench and its planted fault, the `lo` bench's 30 mismatch samples and the `channel` searches remain the bulk.

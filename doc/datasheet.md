@@ -59,7 +59,7 @@ One window is 128 ref_clk cycles (8 us), so one count is 4 MHz of LO. Each band 
 
 ## Results
 
-Every row of the specification at every corner, from the whole run of `.ci/run` on a clean clone of commit b92b414 (`signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`), on the redrawn core with its supply straps. The table was written by `doc/results_table.py` from the run's two `spec/values.csv`, except the model_frequency row, which is from `make model-check` on commit 705d89f: the model bench at the five corners after the parameter sets were refitted on the present core. The whole run of `.ci/run` on commit 7d4e782 gave this same table, every row at every corner. Mismatch rows are mean +- 3 sigma over 30 samples at tt, and pushing_low_supply stands in the mismatch column with its point. Two rows are not met: pushing_low_supply (33.4 MHz/V against 30) and phase_margin, whose step-response figure below is not confirmed by the double-injection cross-check (44.9 deg at tt); the README says why.
+Every row of the specification at every corner, from the whole run of `.ci/run` on a clean clone of commit 481a94c (`signoff run signoff/cobring.toml` and `signoff run signoff/core.toml`), on the redrawn core with its supply straps. The table was written by `doc/results_table.py` from the run's two `spec/values.csv`. Every figure but phase_margin's equals that of the whole runs of commits b92b414 and 7d4e782, and the model_frequency row that of `make model-check` on commit 705d89f. Mismatch rows are mean +- 3 sigma over 30 samples at tt, and pushing_low_supply stands in the mismatch column with its point. Two rows are not met. pushing_low_supply reads 33.4 MHz/V against 30. phase_margin fails: 44.9 deg at tt, loop broken at the sense line by double injection (loop bench `.ac`, at the operating point), and it holds 55 deg only at ff_hot. The loop bench also prints a step estimate with the ring running (67.4 to 80.6 deg), which judges nothing. Both rows stand open in the pending list; the README says why.
 
 | row | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | mismatch | view |
 |---|---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Every row of the specification at every corner, from the whole run of `.ci/run` 
 | skew | deg |  |  |  |  |  | tt, 3sigma of 30 samples: -2.76 to 2.473 | extracted core, schematic regulator and buffers |
 | duty_p | % |  |  |  |  |  | tt, 3sigma of 30 samples: 49.42 to 51.2 | extracted core, schematic regulator and buffers |
 | duty_n | % |  |  |  |  |  | tt, 3sigma of 30 samples: 49.51 to 51.12 | extracted core, schematic regulator and buffers |
-| phase_margin | deg | 71.29 | 80.63 | 75.51 | 70.59 | 67.37 |  | extracted core, schematic regulator and buffers |
+| phase_margin | deg | 44.9 | 52.1 | 17.57 | 56.31 | 36.55 |  | extracted core, schematic regulator and buffers |
 | startup | ns | 40.46 | 50.67 | 95.31 | 30.45 | 33.21 |  | extracted core, schematic regulator and buffers |
 | supply_current | mA | 5.815 |  |  |  |  |  | extracted core, schematic regulator and buffers |
 | model_frequency | % | 0.648 | 0.987 | 1.21 | 0.615 | 0.905 |  | model against whole LO (extracted core) |
@@ -102,7 +102,7 @@ Every row of the specification at every corner, from the whole run of `.ci/run` 
 | flow_setup, flow_hold | at least 0 ns at the slow and fast corners with a 5% derate |
 | flow_route | 0 violations |
 
-The drawn core also passes DRC, LVS against its schematic and extraction in `signoff/core.toml`. Four planted faults are caught: a bank unit drawn small (LVS), the regulator's feed-forward capacitor shrunk (phase_margin), a regulator divider unit 10% long (model_frequency) and the band search's nearer-code comparison reversed (band_bench).
+The drawn core also passes DRC, LVS against its schematic and extraction in `signoff/core.toml`. Three planted faults are caught: a bank unit drawn small (LVS), a regulator divider unit 10% long (model_frequency) and the band search's nearer-code comparison reversed (band_bench). The fourth, the regulator's feed-forward capacitor shrunk, can catch nothing while phase_margin fails without it, and stands open in the pending list.
 
 The band search's flow figures are the worst over its slow and fast corners: setup 0.4888 ns at the slow corner (the lo_div counter at 125 MHz) and hold 0.1991 ns at the fast corner, with 1143 cells in 13,946 um2. The model bench also runs the band search's RTL on its fresh fit at every corner, and the code it keeps covers the channel over vc in the model:
 
