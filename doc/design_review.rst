@@ -183,7 +183,7 @@ Cases for the drawn core
      - A planted circuit fault that stops the LO makes the bench exit, and a crash is no catch
      - serious
      - Faults move a figure while the bench completes; benches print a failing figure for a failure they can measure
-     - ``long_divider_unit`` makes the regulator's top divider unit 10% long, which raises the rail by 43 to 45 mV (design run at tt), and the model's error goes to 6.77 to 9.76% over the corners with the bench completing, against 0.62 to 1.21% without it (whole run of 7d4e782). ``narrow_bank_switch`` moved the ``core`` margin at ff_hot from 97.8 to -453.3 MHz and counted; it was retired once the model fault came, to keep four planted faults (two in circuits, one in the layout, one in the logic). ``small_bank_unit`` fails LVS. ``small_feedforward_cap`` in ``signoff/cobring.toml`` lowers the double-injection margin at tt from 44.9 to 34.3 deg with the bench completing, but phase_margin fails without it, so it catches nothing and stands in the pending list (case M3). The loop bench moves its step later until the rail has settled, so a faulted slow corner still measures. ``core`` prints 0 MHz for a dead ring (``tests/test_core.py``), and ``lo`` printed 2079 MHz at ss_cold where the channel is out of reach
+     - ``long_divider_unit`` makes the regulator's top divider unit 10% long, which raises the rail by 43 to 45 mV (design run at tt), and the model's error goes to 6.77 to 9.76% over the corners with the bench completing, against 0.62 to 1.21% without it (whole run of 7d4e782). ``narrow_bank_switch`` moved the ``core`` margin at ff_hot from 97.8 to -453.3 MHz and counted; it was retired once the model fault came, to keep four planted faults (two in circuits, one in the layout, one in the logic). ``small_bank_unit`` fails LVS. ``small_feedforward_cap`` in ``signoff/cobring.toml`` lowers the double-injection margin at tt from 44.9 to 34.3 deg with the bench completing (main run and fault phase of the whole run of 481a94c, extracted core), but phase_margin fails without it, so it catches nothing and stands in the pending list (case M3). The loop bench moves its step later until the rail has settled, so a faulted slow corner still measures. ``core`` prints 0 MHz for a dead ring (``tests/test_core.py``), and ``lo`` printed 2079 MHz at ss_cold where the channel is out of reach
    * - P3
      - CI time with settled benches, the model and the faults
      - serious

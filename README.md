@@ -50,7 +50,7 @@ Two rows are not met, and both stand open in `signoff/pending`. pushing_low_supp
 
 `doc/crossings.md` and `doc/mismatch.md` hold the runs outside CI: the whole LO and each block alone at the eight crossing corners, and 30 mismatch samples at tt, ss_hot and ff_cold (the mismatch runs were made on the drawing before the supply rework). On the redrawn core `lo`, `startup` and `channel` tune, start and cover at every crossing, and pushing at ff with 1.62 V is the one row missed. The crossings also found three things that no row of the specification covers: the regulator leaks about 165 uA when off at hot ff, the buffers put up to 2.07 V on the mixer gates at 1.98 V, and the LO draws up to 6.93 mA at ff_hot_rc_high (the 7 mA row applies at tt). The resistance view of the core, outside CI, is in the band plan and the layout note: the supply now drops about 16 mV to every cell, but the gates still hang from bars contacted at one end, and ring transients on that view were not completed.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/cobring.toml` in SIGNOFF OPEN, with pushing_low_supply, phase_margin and the fault small_feedforward_cap its open items, so the whole LO is not signed off. Three planted faults are caught: a bank unit drawn small (LVS, core), a regulator divider unit 10% long (model_frequency) and the band search's nearer-code comparison reversed (band_bench). The fourth, the regulator's feed-forward capacitor shrunk, lowers the phase margin (34.3 deg at tt against 44.9) but can catch nothing while phase_margin fails without it, so it stands in `signoff/pending`.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/cobring.toml` in SIGNOFF OPEN, with pushing_low_supply, phase_margin and the fault small_feedforward_cap its open items, so the whole LO is not signed off. Three planted faults are caught: a bank unit drawn small (LVS, core), a regulator divider unit 10% long (model_frequency) and the band search's nearer-code comparison reversed (band_bench). The fourth, the regulator's feed-forward capacitor shrunk, lowers the phase margin (34.3 deg at tt against 44.9, extracted core, fault phase of that run) but can catch nothing while phase_margin fails without it, so it stands in `signoff/pending`.
 
 ## Use
 
